@@ -1,0 +1,38 @@
+"""Static linearity from the fifteen transition levels."""
+
+import math
+
+LSB = 0.05
+TRANSITIONS = 15
+
+
+def check_thresholds(thresholds):
+    values = [float(value) for value in thresholds]
+    if len(values) != TRANSITIONS:
+        raise ValueError(f"need {TRANSITIONS} transition levels, got {len(values)}")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("transition level is not a finite number")
+    return values
+
+
+def terminal_linearity(thresholds):
+    """Terminal-based DNL and INL in LSB.
+
+    LSB_avg = (T15 - T1) / 14, DNL_k = (T(k+1) - T(k)) / LSB_avg - 1 for the
+    fourteen inner codes, INL_k = (T(k) - T1) / LSB_avg - (k - 1).
+    """
+    levels = check_thresholds(thresholds)
+    lsb_avg = (levels[-1] - levels[0]) / (TRANSITIONS - 1)
+    if lsb_avg <= 0:
+        raise ValueError("outermost transitions are reversed or equal")
+    dnl = [(levels[k + 1] - levels[k]) / lsb_avg - 1 for k in range(TRANSITIONS - 1)]
+    inl = [(levels[k] - levels[0]) / lsb_avg - k for k in range(TRANSITIONS)]
+    missing = sum(1 for value in dnl if value <= -1)
+    return {
+        "lsb_avg": lsb_avg,
+        "dnl": dnl,
+        "inl": inl,
+        "dnl_max": max(abs(value) for value in dnl),
+        "inl_max": max(abs(value) for value in inl),
+        "missing_codes": missing,
+    }
