@@ -87,10 +87,15 @@ def core_deck(header, netlist, project, single=None, source_ohms=100):
 class Core:
     """A clocked core held in one ngspice session."""
 
-    def __init__(self, deck_text, outputs, folder, name, vdd, warm_cycles, save=()):
+    def __init__(self, deck_text, outputs, folder, name, vdd, warm_cycles, save=(), step=100e-12):
         self.folder = pathlib.Path(folder)
         self.vdd = vdd
         self.outputs = outputs
+        # An interactive save is ignored in pipe mode, so the deck carries it.
+        names = " ".join([f"t{k}" for k in outputs] + ["clk", "vbias"] + list(save))
+        if not deck_text.rstrip().endswith(".end"):
+            raise SpiceError("deck does not end with .end")
+        deck_text = deck_text.rstrip()[:-len(".end")] + f".save {names}\n.end\n"
         deck = self.folder / f"{name}.sp"
         deck.write_text(deck_text)
         self.session = Session(deck, self.folder, f"{name}.log")
@@ -98,15 +103,14 @@ class Core:
         self.points = [(0.0, 0.0)]
         self.cycle = warm_cycles
         self.windows = 0
-        names = " ".join([f"t{k}" for k in outputs] + ["clk", "vbias"] + list(save))
-        self.session.command(f"save {names}")
+        self.step = step
         self._run_to(edge(warm_cycles) - INPUT_LEAD - 2 * INPUT_EDGE, start=True)
 
     def _run_to(self, time, start=False):
         self.session.command("delete all")
         self.session.command(f"stop when time > {time:.6e}")
         if start:
-            self.session.command("tran 100p 1")
+            self.session.command(f"tran {self.step:.4e} 1")
         else:
             self.session.command("resume")
         now = self.session.values("time[length(time)-1]")[0]

@@ -13,7 +13,7 @@ import resource
 import sys
 import time
 
-from kumlet.array import Core, core_deck
+from kumlet.array import Core, core_deck, edge
 from kumlet.linearity import LSB, terminal_linearity
 from kumlet.search import bisect, trim_search
 from kumlet.spice import SpiceError, signoff_environment, simulator_init
@@ -74,10 +74,11 @@ def corner_conditions():
 
 def threshold_index():
     try:
-        value = int(os.environ["SIGNOFF_THRESHOLD"])
+        number = float(os.environ["SIGNOFF_THRESHOLD"])
     except (KeyError, ValueError):
         raise SpiceError("SIGNOFF_THRESHOLD must be set to 0 to 7") from None
-    if not 0 <= value <= 7:
+    value = int(number)
+    if value != number or not 0 <= value <= 7:
         raise SpiceError(f"threshold {value} out of range")
     return value
 
@@ -228,17 +229,22 @@ def decision():
                 save=(f"{tail}[vds]", f"{tail}[vdsat]"))
     overdrive = 2e-3
     try:
-        level = bisect(select(core.probe, [OUTER]), [MID_CODE] * 15, [7 * LSB], LSB, 12,
-                       widen=3)[0]
         times = []
         headroom = []
-        for sign, start in ((1, -1), (-1, 1)):
-            core.probe([MID_CODE] * 15, [(OUTER, level + sign * overdrive)],
-                       before=lambda index, v, start=start: level + start * overdrive)
-            cycle = core.last_cycles[-1]
-            clock = 2e-9 + cycle * 4e-9
-            window = f"td={clock - 1e-9:.6e}"
-            edge_time = core.measure(f"when v(clk)={vdd / 2} rise=1 {window}")
+        levels = []
+        # The threshold is taken with the same history as the timed decision:
+        # the cycle before lies 1 LSB on the other side.
+        for sign in (1, -1):
+            previous = -sign * LSB
+            probe = select(core.probe, [OUTER], before=lambda index, v, step=previous: v + step)
+            level = bisect(probe, [MID_CODE] * 15, [7 * LSB], LSB, 12, widen=3)[0]
+            levels.append(level)
+            decided = core.probe([MID_CODE] * 15, [(OUTER, level + sign * overdrive)],
+                                 before=lambda index, v, step=previous: v + step)[0]
+            if decided != (sign > 0):
+                raise SpiceError(f"comparator 15 missed a {sign * overdrive * 1e3:+.0f} mV overdrive")
+            clock = edge(core.last_cycles[-1])
+            edge_time = core.measure(f"when v(clk)={vdd / 2} rise=1 td={clock - 1e-9:.6e}")
             out_time = core.measure(f"when v(t15)={vdd / 2} cross=1 td={edge_time:.6e}")
             times.append(out_time - edge_time)
             core.session.command(f"let headroom = {tail}[vds] - {tail}[vdsat]")
@@ -246,6 +252,7 @@ def decision():
                 f"min headroom from={edge_time + 0.3e-9:.6e} to={out_time:.6e}"))
     finally:
         core.close()
+    level = sum(levels) / 2
     figure("threshold_mv", level * 1e3)
     figure("time_rise_ns", times[0] * 1e9)
     figure("time_fall_ns", times[1] * 1e9)

@@ -36,3 +36,18 @@ def terminal_linearity(thresholds):
         "inl_max": max(abs(value) for value in inl),
         "missing_codes": missing,
     }
+
+
+def read_thresholds(path):
+    """Transition levels in volts, one a line; lines starting with # are comments."""
+    values = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            try:
+                values.append(float(text))
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number") from None
+    return check_thresholds(values)

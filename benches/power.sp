@@ -1,0 +1,59 @@
+power: analog supply of the whole converter on a full-scale sine
+
+.include $ROOT/netlists/flash.spice
+.include $ROOT/netlists/kumlet.spice
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* CLOCK THROUGH 50 OHM
+Vclk clk_src 0 pulse(0 {vdd} 1.95n 100p 100p 1.9n 4n)
+Rclk clk_src clk 50
+
+* FULL-SCALE SINE AT 2015/4096 OF THE CLOCK, 100 OHM PER SIDE
+Vinp inp_src 0 sin(0.9 0.2 122.98m 0)
+Vinn inn_src 0 sin(0.9 -0.2 122.98m 0)
+Rinp inp_src vinp 100
+Rinn inn_src vinn 100
+
+Vrst rst_n 0 pwl(0 0 7n 0 7.1n {vddd})
+
+* TRIM AT MID-CODE
+Vmid trim_mid 0 {vdd}
+Vlow trim_low 0 0
+
+XADC vinp vinn clk rst_n
++ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
++ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
++ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
++ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
++ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
++ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
++ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
++ trim_low trim_low trim_low trim_mid
++ dout0 dout1 dout2 dout3 vdda 0 vddd 0 kumlet
+
+Cd0 dout0 0 5f
+Cd1 dout1 0 5f
+Cd2 dout2 0 5f
+Cd3 dout3 0 5f
+
+.control
+save vdda vddd i(vdda) i(vddd)
+setcs project = "$ROOT"
+cd $project
+tran 100p 102n
+cd $inputdir
+
+* twenty-five cycles after the first, from clk edge to clk edge
+let analog_p = -i(vdda) * v(vdda)
+let digital_p = -i(vddd) * v(vddd)
+meas tran analog_w avg analog_p from=2n to=102n
+meas tran digital_w avg digital_p from=2n to=102n
+let analog_mw = analog_w * 1e3
+let digital_mw = digital_w * 1e3
+echo "digital_mw = $&digital_mw"
+echo "analog_mw = $&analog_mw"
+.endc
+.end
