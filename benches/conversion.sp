@@ -57,5 +57,6 @@ cd $inputdir
 
 let vin = v(inp_src) - v(inn_src)
 wrdata conversion.txt clk vin dout0 dout1 dout2 dout3 vddd
+rusage totalcputime
 .endc
 .end

@@ -29,5 +29,6 @@ let input_noise_lsb = inoise_total / 0.05
 let input_noise_uv = inoise_total * 1e6
 echo "input_noise_uv = $&input_noise_uv"
 echo "input_noise_lsb = $&input_noise_lsb"
+rusage totalcputime
 .endc
 .end

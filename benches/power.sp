@@ -55,5 +55,6 @@ let analog_mw = analog_w * 1e3
 let digital_mw = digital_w * 1e3
 echo "digital_mw = $&digital_mw"
 echo "analog_mw = $&analog_mw"
+rusage totalcputime
 .endc
 .end

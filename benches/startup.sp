@@ -5,32 +5,33 @@ Vdd vdda 0 pwl(0 0 10u {vdd})
 X1 vdda 0 vbias bias
 
 * FIFTEEN COMPARATOR TAILS, GATES PARKED ON VBIAS
-.subckt tail vbias eval eval_n vssa cs
-XPASS gate eval vbias vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPARK gate eval_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTAIL cs gate vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail gate switches and tails as in the comparators, gates held on vbias
+.subckt tail vbias eval eval_n vssa vdda cs w_tail=8
+XPASS gate eval vbias vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPASSP gate eval_n vbias vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPARK gate eval_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTAIL cs gate vssa vssa sky130_fd_pr__nfet_01v8 w={w_tail} l=0.18 ad={0.29*w_tail} as={0.29*w_tail} pd={2*w_tail+0.58} ps={2*w_tail+0.58}
 .ends
 
 Vcs cs 0 0.25
-XT1 vbias vdda 0 0 cs tail
-XT2 vbias vdda 0 0 cs tail
-XT3 vbias vdda 0 0 cs tail
-XT4 vbias vdda 0 0 cs tail
-XT5 vbias vdda 0 0 cs tail
-XT6 vbias vdda 0 0 cs tail
-XT7 vbias vdda 0 0 cs tail
-XT8 vbias vdda 0 0 cs tail
-XT9 vbias vdda 0 0 cs tail
-XT10 vbias vdda 0 0 cs tail
-XT11 vbias vdda 0 0 cs tail
-XT12 vbias vdda 0 0 cs tail
-XT13 vbias vdda 0 0 cs tail
-XT14 vbias vdda 0 0 cs tail
-XT15 vbias vdda 0 0 cs tail
+XT1 vbias vdda 0 0 vdda cs tail w_tail=12
+XT2 vbias vdda 0 0 vdda cs tail
+XT3 vbias vdda 0 0 vdda cs tail
+XT4 vbias vdda 0 0 vdda cs tail
+XT5 vbias vdda 0 0 vdda cs tail
+XT6 vbias vdda 0 0 vdda cs tail
+XT7 vbias vdda 0 0 vdda cs tail
+XT8 vbias vdda 0 0 vdda cs tail
+XT9 vbias vdda 0 0 vdda cs tail
+XT10 vbias vdda 0 0 vdda cs tail
+XT11 vbias vdda 0 0 vdda cs tail
+XT12 vbias vdda 0 0 vdda cs tail
+XT13 vbias vdda 0 0 vdda cs tail
+XT14 vbias vdda 0 0 vdda cs tail
 
 * MEASURED TAIL
 Vmeas csm 0 0.25
-XTM vbias vdda 0 0 csm tail
+XTM vbias vdda 0 0 vdda csm tail
 
 .control
 set num_threads=1
@@ -71,5 +72,6 @@ echo "settle_us = $&settle_us"
 echo "started = $&started"
 echo "tail_final_ua = $&final_ua"
 echo "bias_power_uw = $&bias_uw"
+rusage totalcputime
 .endc
 .end

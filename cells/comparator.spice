@@ -22,6 +22,12 @@ XIN drain_n inn source vssa sky130_fd_pr__nfet_01v8_lvt w={w_inn} l={l_in} ad={0
 XCP x_p vdda drain_p vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small, its drain junction loads the integrating node
 XCN x_n vdda drain_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* DRAIN EQUALIZER
+* The pair's drains are charged only through the cascodes, so the side that
+* fell further in the last decision starts lower. Shorting them in precharge
+* removes that memory.
+XEQ drain_p pre_n drain_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1.1 V nodes, pfet on with 1.1 V of drive
+
 * REGENERATIVE LATCH
 * An nfet turns on once its integrating node has fallen by about one Vt.
 XLP lat_p lat_n x_p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; lvt, because body effect at a source near 1.2 V would delay the trigger

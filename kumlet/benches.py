@@ -145,7 +145,7 @@ def trim():
     cell, parameters = sizings()[number]
     nominal = header_at(header, folder, "nominal", NOMINAL_TEMP, NOMINAL_VDD)
     deck, outputs = core_deck(nominal, netlist, PROJECT, single=(cell, parameters, False))
-    core = Core(deck, outputs, folder, "trim", NOMINAL_VDD, WARM_CYCLES)
+    core = Core(deck, outputs, folder, "trim", NOMINAL_VDD, WARM_CYCLES, step=20e-12)
     resolution = 0.002 * LSB
     try:
         def level(code, centre, half_width):
@@ -247,9 +247,13 @@ def decision():
             edge_time = core.measure(f"when v(clk)={vdd / 2} rise=1 td={clock - 1e-9:.6e}")
             out_time = core.measure(f"when v(t15)={vdd / 2} cross=1 td={edge_time:.6e}")
             times.append(out_time - edge_time)
-            core.session.command(f"let headroom = {tail}[vds] - {tail}[vdsat]")
-            headroom.append(core.measure(
-                f"min headroom from={edge_time + 0.3e-9:.6e} to={out_time:.6e}"))
+            # Vds - Vdsat of the tail, sampled every 100 ps of the integration
+            instant = edge_time + 0.3e-9
+            while instant < out_time:
+                vds = core.measure(f"find {tail}[vds] at={instant:.6e}")
+                vdsat = core.measure(f"find {tail}[vdsat] at={instant:.6e}")
+                headroom.append(vds - vdsat)
+                instant += 0.1e-9
     finally:
         core.close()
     level = sum(levels) / 2

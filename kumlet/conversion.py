@@ -122,6 +122,7 @@ def main(argv=None):
     parser.add_argument("--first", type=int, required=True, help="clk edge of the first ramp sample")
     parser.add_argument("--count", type=int, required=True, help="ramp samples")
     parser.add_argument("--file", default="conversion.txt")
+    parser.add_argument("--plot", help="PNG of output code against input")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
     rows = read_columns(path, 7)
@@ -136,6 +137,26 @@ def main(argv=None):
     print(f"reversals = {result['reversals']}")
     print(f"code_error_max = {result['code_error_max']}")
     print(f"code_faults = {result['code_faults']}")
+    if args.plot:
+        plot_ramp(inputs, codes, args.plot)
+
+
+def plot_ramp(inputs, codes, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=80)
+    axes.step([vin * 1e3 for vin in inputs], codes, where="mid", label="transistors, tt")
+    axes.step([vin * 1e3 for vin in inputs], [ideal_code(vin) for vin in inputs], where="mid",
+              linestyle="--", label="ideal")
+    axes.set_xlabel("differential input (mV)")
+    axes.set_ylabel("output code")
+    axes.grid(True)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,35 @@
+# Kumlet: build, tests and sign-off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+include mk/encoder.mk
+include mk/tables.mk
+
+.PHONY: all test check signoff convert lint clean
+
+all: cosim
+
+test:
+	$(PYTHON) -m pytest -q
+
+lint:
+	verilator --lint-only -Wall rtl/encoder.sv
+
+# Unit tests first, then every sign-off configuration whole
+check: all lint test signoff
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config; \
+	done
+
+# Whole converter at typical on the ramp, codes plotted to build/convert.png
+convert: all
+	$(SIGNOFF) sim signoff/kumlet.toml conversion --corner tt
+	SIGNOFF_DIR=build/signoff/kumlet.sim.conversion/spec/conversion/tt \
+		$(PYTHON) -m kumlet.conversion --first 3 --count 73 --plot build/convert.png
+
+clean:
+	rm -rf build
