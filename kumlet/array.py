@@ -9,6 +9,7 @@ continuously clocked state, bias line included.
 
 import os
 import pathlib
+import re
 
 from kumlet.spice import Session, SpiceError
 
@@ -102,12 +103,18 @@ class Core:
         self.codes = [None] * (COMPARATORS + 1)
         self.points = [(0.0, 0.0)]
         self.cycle = warm_cycles
+        self.warm_cycles = warm_cycles
         self.windows = 0
         self.step = step
         self._run_to(edge(warm_cycles) - INPUT_LEAD - 2 * INPUT_EDGE, start=True)
 
     def _run_to(self, time, start=False):
-        self.session.command("delete all")
+        # `delete all` would drop the deck's .save lines too, so only the
+        # earlier stop conditions are deleted.
+        for line in self.session.command("status"):
+            match = re.match(r"^\s*(\d+)\s+stop\b", line)
+            if match:
+                self.session.command(f"delete {match.group(1)}")
         self.session.command(f"stop when time > {time:.6e}")
         if start:
             self.session.command(f"tran {self.step:.4e} 1")
@@ -176,6 +183,10 @@ class Core:
         if value is None:
             raise SpiceError(f"measure failed: {text}")
         return value
+
+    def bias_line(self, cycle):
+        """Average of vbias over one clock cycle."""
+        return self.measure(f"avg v(vbias) from={edge(cycle):.6e} to={edge(cycle + 1):.6e}")
 
     def alter(self, text):
         self.session.command(f"alter {text}")

@@ -21,7 +21,7 @@ from kumlet.spice import SpiceError, signoff_environment, simulator_init
 PROJECT = pathlib.Path(__file__).resolve().parents[1]
 MID_CODE = 8
 EXPECTED_STEP = 0.19 * LSB
-WARM_CYCLES = 5
+WARM_CYCLES = 60      # 240 ns: vbias within 1.5 mV of its clocked value, 11 mV from idle
 SEARCH_HALF_WIDTH = 0.75 * LSB
 SEARCH_STEPS = 6
 NOMINAL_TEMP = 27.0
@@ -96,6 +96,12 @@ def at_nominal(temp, vdd):
 
 # LINEARITY AFTER TRIM
 
+def settling(core):
+    """Largest move of the bias line from the last warm-up cycle over the search."""
+    start = core.bias_line(core.warm_cycles - 1)
+    return max(abs(core.bias_line(cycle) - start) for cycle in range(core.warm_cycles, core.cycle))
+
+
 def linearity():
     header, netlist, folder = signoff_environment()
     temp, vdd = corner_conditions()
@@ -109,6 +115,7 @@ def linearity():
         codes = trim_search(core.probe, targets, signs, [EXPECTED_STEP] * 15)
         trimmed = bisect(core.probe, codes, targets, SEARCH_HALF_WIDTH, SEARCH_STEPS)
         windows = core.windows
+        drift = settling(core)
     finally:
         core.close()
 
@@ -120,6 +127,7 @@ def linearity():
         try:
             corner = bisect(core.probe, codes, trimmed, SEARCH_HALF_WIDTH, SEARCH_STEPS)
             windows += core.windows
+            drift = max(drift, settling(core))
         finally:
             core.close()
 
@@ -131,6 +139,7 @@ def linearity():
     figure("threshold_scale", corner[14] / trimmed[14])
     figure("threshold_scale_low", corner[0] / trimmed[0])
     figure("windows", windows)
+    figure("vbias_drift_mv", drift * 1e3)
     figure("cpu_s", cpu_seconds())
     figure("dnl_lsb", result["dnl_max"])
     figure("inl_lsb", result["inl_max"])
