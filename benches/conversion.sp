@@ -4,6 +4,7 @@ conversion: whole converter on a ramp one LSB beyond full scale
 
 .include $ROOT/netlists/flash.spice
 .include $ROOT/netlists/kumlet.spice
+.include $ROOT/netlists/kumlet_midcode.spice
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -24,20 +25,7 @@ Rinn inn_src vinn 100
 * RESET RELEASED IN THE SECOND CYCLE
 Vrst rst_n 0 pwl(0 0 7n 0 7.1n {vddd})
 
-* TRIM AT MID-CODE
-Vmid trim_mid 0 {vdd}
-Vlow trim_low 0 0
-
-XADC vinp vinn clk rst_n
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid
-+ dout0 dout1 dout2 dout3 vdda 0 vddd 0 kumlet
+XADC vinp vinn clk rst_n dout0 dout1 dout2 dout3 vdda 0 vddd 0 kumlet_midcode
 
 * OUTPUT PINS
 Cd0 dout0 0 5f

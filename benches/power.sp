@@ -2,6 +2,7 @@ power: analog supply of the whole converter on a full-scale sine
 
 .include $ROOT/netlists/flash.spice
 .include $ROOT/netlists/kumlet.spice
+.include $ROOT/netlists/kumlet_midcode.spice
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -19,20 +20,7 @@ Rinn inn_src vinn 100
 
 Vrst rst_n 0 pwl(0 0 7n 0 7.1n {vddd})
 
-* TRIM AT MID-CODE
-Vmid trim_mid 0 {vdd}
-Vlow trim_low 0 0
-
-XADC vinp vinn clk rst_n
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid trim_low trim_low trim_low trim_mid
-+ trim_low trim_low trim_low trim_mid
-+ dout0 dout1 dout2 dout3 vdda 0 vddd 0 kumlet
+XADC vinp vinn clk rst_n dout0 dout1 dout2 dout3 vdda 0 vddd 0 kumlet_midcode
 
 Cd0 dout0 0 5f
 Cd1 dout1 0 5f

@@ -3,17 +3,17 @@
 
 * TAIL GATE SWITCH
 * The tail has no series switch because its drain sits near 0.15 V at the
-* outermost trip point at ss_cold; its gate is switched instead.
+* outermost trip point at ss_cold, so its gate is switched instead. An nfet
+* alone stalls under body effect at ss_cold, hence the transmission gate.
 XEI evalb eval vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; local eval inverter, turns the switch pfet on within 50 ps
 XEP evalb eval vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSW tail_gate eval vbias vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; transmission gate, because the nfet alone
-XSWP tail_gate evalb vbias vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; stalls under body effect at ss_cold, and a
-* narrower gate leaves the tail gate short of vbias for 0.5 ns at ss_cold
+XSW tail_gate eval vbias vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 3 um left the tail gate 0.5 ns short of vbias at ss_cold
+XSWP tail_gate evalb vbias vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPD tail_gate evalb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; parks the tail off during precharge
 
 * TAIL AND INPUT PAIR
-XT source tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w={w_tail} l=0.18 ad={0.29*w_tail} as={0.29*w_tail} pd={2*w_tail+0.58} ps={2*w_tail+0.58}  ; 15 uA/um in moderate inversion, Vdsat under 0.1 V
-XIP drain_p inp source vssa sky130_fd_pr__nfet_01v8_lvt w={w_inp} l={l_in} ad={0.29*w_inp} as={0.29*w_inp} pd={2*w_inp+0.58} ps={2*w_inp+0.58}  ; W0 - dW for a positive threshold, area set by A_VT
+XT source tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w={w_tail} l=0.18 ad={0.29*w_tail} as={0.29*w_tail} pd={2*w_tail+0.58} ps={2*w_tail+0.58}  ; 15 uA/um, gm/ID near 13 on the nfet_01v8 L=0.18 table, Vdsat under 0.1 V
+XIP drain_p inp source vssa sky130_fd_pr__nfet_01v8_lvt w={w_inp} l={l_in} ad={0.29*w_inp} as={0.29*w_inp} pd={2*w_inp+0.58} ps={2*w_inp+0.58}  ; 10 uA/um at mid-scale, gm/ID 10 on the lvt L=0.5 table, area set by A_VT
 XIN drain_n inn source vssa sky130_fd_pr__nfet_01v8_lvt w={w_inn} l={l_in} ad={0.29*w_inn} as={0.29*w_inn} pd={2*w_inn+0.58} ps={2*w_inn+0.58}
 
 * CASCODES
@@ -63,7 +63,7 @@ XTRN x_n trim0 trim1 trim2 trim3 vdda trim_bank unit_w={unit_n} unit_l={unit_l}
 
 * SR LATCH
 * Holds the decision through precharge, when both latch sides return high.
-XSA1 out lat_p vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; NAND pair, drives one standard-cell input
+XSA1 out lat_p vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; NAND pair into one buf_1 input, under 70 ps at ss_cold by the inverter table
 XSA2 out outb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSA3 out lat_p sa_mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSA4 sa_mid outb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

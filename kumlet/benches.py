@@ -131,6 +131,8 @@ def linearity():
         finally:
             core.close()
 
+    sessions = 1 if at_nominal(temp, vdd) else 2
+    cycles = windows + sessions * WARM_CYCLES
     result = terminal_linearity(corner)
     for k in range(15):
         figure(f"trim_code_{k + 1}", codes[k])
@@ -140,6 +142,8 @@ def linearity():
     figure("threshold_scale_low", corner[0] / trimmed[0])
     figure("windows", windows)
     figure("vbias_drift_mv", drift * 1e3)
+    figure("array_cycles", cycles)
+    figure("cpu_s_per_cycle", cpu_seconds() / cycles)
     figure("cpu_s", cpu_seconds())
     figure("dnl_lsb", result["dnl_max"])
     figure("inl_lsb", result["inl_max"])

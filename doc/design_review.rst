@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second set of
+cases was worked later from the plan and the specification alone. Each finding
+below has its failing case, its severity, the fix we made and the test or run
+that covers it. Figures are from the schematic, in the run named in the table
+of results of the README, unless a row says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and figure
+   * - DR1
+     - Thresholds and trim steps scale with the input pair's overdrive. A bias
+       whose overdrive follows vdda - Vt gives a threshold scale of 0.82 at
+       ss_cold and an ideal quantizer then gives 19 dB.
+     - fatal (sndr at ss_cold)
+     - Constant-gm bias with a metal resistor in series with a triode lvt
+       device gated from vbias; nothing follows vdda. A replica lvt device
+       holds its overdrive within 0.980 to 1.038 over supply and temperature
+       at tt, ss and ff.
+     - `linearity` prints threshold_scale: {DR1_SCALE}. The replica overdrive
+       is held, but the comparator thresholds are not: the outer sizings run
+       their wide device near weak inversion, where the threshold follows
+       kT/q. Open, in signoff/pending under dnl and inl.
+   * - DR2
+     - A scale above 1.143 leaves codes 0 and 15 unreached on a full-scale
+       ramp.
+     - fatal (function_corners)
+     - The conversion ramp runs from -0.45 V to +0.45 V at 0.25 LSB a sample.
+     - `conversion` prints the first and last ramp input of every code at
+       each corner: {DR2_ENDS}.
+   * - DR3
+     - At ss_cold the tail falls into triode at the outermost trip point.
+     - fatal (decision_time, sndr)
+     - One tail device, gate switched between vssa and vbias by a
+       transmission gate, no series switch; 12 um tail in the +7 LSB
+       comparator.
+     - `decision` at ss_cold prints the tail's Vds - Vdsat during the
+       integration at the trip point: {DR3_HEADROOM}. Decision time
+       {DR3_TIME}.
+   * - DR4
+     - The outer comparator's trim steps bow out of the 1.071 window.
+     - fatal (trim_step, trim_span)
+     - The PMOS unit length is a parameter of every sizing (0.232 um to
+       0.43 um). Codes are bisected to 0.002 LSB.
+     - `trim` at thresholds 0 and 7 prints all fifteen steps at each process:
+       {DR4_STEPS}. Open, in signoff/pending.
+   * - DR5
+     - Trim residual counted once in the DNL and INL budgets.
+     - serious (dnl, inl)
+     - The trim search rounds to the nearest code with one extra run half a
+       step above the target.
+     - `tests/test_search.py` checks the nearest code for twelve synthetic
+       cases and the half-step bound. `linearity` prints each comparator's
+       residual at 27 C and its drift at the corner: {DR5_RESIDUAL}.
+   * - DR6
+     - The CPU estimate was four times low.
+     - fatal (CI completion)
+     - Every search is one continuous clocked transient that a Python driver
+       pauses and resumes in one ngspice process; a window is one clock
+       cycle of the array. Searches bisect 6 steps within 0.75 LSB.
+     - Every testbench prints cpu_s. {DR6_CPU}
+   * - DR7
+     - Swapped comparators trim the other way.
+     - minor
+     - The trim search takes its sign from the comparator's position.
+     - `tests/test_search.py::test_swapped_comparator_trims_the_other_way`;
+       trim codes of comparators 1 to 7 in `linearity`.
+   * - DR8
+     - Trim capacitors weaken at ss_cold.
+     - minor
+     - Drift budget of DR5.
+     - `linearity` at ss_cold prints the drift of every comparator:
+       {DR8_DRIFT}.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and figure
+   * - 1
+     - The tail gates draw charge from the bias line every cycle, so the line
+       in a running converter is not the line at a DC operating point, and a
+       search that starts from one measures other thresholds.
+     - serious (dnl, inl, sndr)
+     - The bias budgets the gate charge in a native follower. The effect held
+       with the other sign: vbias rises from 822 mV idle to 833 mV clocked at
+       tt, with a time constant near 130 ns. Every search is now one
+       continuous clocked transient that starts after 60 cycles (240 ns).
+     - Own row `search_settled` in signoff/kumlet.toml: the bias line moves
+       by at most 2 mV during a search ({CASE1_DRIFT}).
+   * - 2
+     - A bias allowed 8% of process spread makes the trim span and step rows
+       incompatible.
+     - fatal (trim_span or trim_step)
+     - None yet. The bias holds the replica overdrive within 3.5% over
+       process, but the trim step moves further because the PMOS unit's
+       capacitance change follows process too.
+     - `trim` at each process: {CASE2_SPAN}. Open, in signoff/pending.
+   * - 3
+     - A bisection that is not bracketed returns the end of its window and
+       hides a DNL failure.
+     - serious (dnl)
+     - Both ends of every window are simulated first; a window that misses is
+       widened twice and the search then fails.
+     - `tests/test_search.py::test_bisection_widens_a_window_that_misses` and
+       `test_bisection_fails_without_a_bracket`.
