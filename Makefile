@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/encoder.mk
 include mk/tables.mk
 
-.PHONY: all test check signoff convert lint clean
+.PHONY: all test check signoff convert blocks lint clean
 
 all: cosim
 
@@ -30,6 +30,10 @@ convert: all
 	$(SIGNOFF) sim signoff/kumlet.toml conversion --corner tt
 	SIGNOFF_DIR=build/signoff/kumlet.sim.conversion/spec/conversion/tt \
 		$(PYTHON) -m kumlet.conversion --first 3 --count 73 --plot build/convert.png
+
+# Block testbenches that hold no row: clock phases and the encoder's joins
+blocks: all
+	$(SIGNOFF) sim signoff/kumlet.toml clock_phases encoder_cosim_check --corner tt,ss_cold,ff_hot
 
 clean:
 	rm -rf build
