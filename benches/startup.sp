@@ -59,7 +59,7 @@ let final = mean(itail * last) / mean(last)
 let outside = abs(itail - final) gt (0.1 * abs(final))
 let settle = vecmax(time * outside)
 
-* a bias that never started: below half of the 60 uA working current
+* a bias that never started: below a quarter of the 120 uA working current
 let started = final gt 30u
 if started
   let settle_us = settle * 1e6

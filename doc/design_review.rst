@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second set of
-cases was worked later from the plan and the specification alone. Each finding
-below has its failing case, its severity, the fix we made and the test or run
-that covers it. Figures are from the schematic, in the run named in the table
-of results of the README, unless a row says otherwise.
+Two sets of findings on the plan are kept here: the first review, held before
+any circuit was designed, and a second set of cases worked later from the plan
+and the specification. Neither set was simulated when it was written. Each
+entry has its failing case, its severity, our fix and the test or run that
+covers it, with the figure that run gave. Figures are from the schematic, in
+the run named in the table of results of the README.
 
 First review
 ------------
@@ -103,7 +104,7 @@ Second review
      - The bias budgets the gate charge in a native follower. The effect held
        with the other sign: vbias rises from 822 mV idle to 833 mV clocked at
        tt, with a time constant near 130 ns. Every search is now one
-       continuous clocked transient that starts after 60 cycles (240 ns).
+       continuous clocked transient that starts after 100 cycles (400 ns).
      - Own row `search_settled` in signoff/kumlet.toml: the bias line moves
        by at most 2 mV during a search ({CASE1_DRIFT}).
    * - 2

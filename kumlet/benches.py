@@ -21,7 +21,7 @@ from kumlet.spice import SpiceError, signoff_environment, simulator_init
 PROJECT = pathlib.Path(__file__).resolve().parents[1]
 MID_CODE = 8
 EXPECTED_STEP = 0.19 * LSB
-WARM_CYCLES = 60      # 240 ns: vbias within 1.5 mV of its clocked value, 11 mV from idle
+WARM_CYCLES = 100     # 400 ns: vbias within 0.5 mV of its clocked value at tt, 11 mV from idle
 SEARCH_HALF_WIDTH = 0.75 * LSB
 SEARCH_STEPS = 6
 NOMINAL_TEMP = 27.0
