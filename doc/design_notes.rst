@@ -108,10 +108,25 @@ Silent build failure
 Testbenches and measurements
 ----------------------------
 
-Interactive save ignored
-   In pipe mode ngspice ignored an interactive `save`, kept every vector and
-   let a device-parameter vector read as a scalar. The search decks now carry
-   a `.save` line.
+Saves dropped with the stop conditions
+   The searches pause one transient with `stop when` and resume it. Clearing
+   the old stop with `delete all` also cleared every save, so ngspice kept
+   every vector (slower, and a device-parameter vector read as a scalar). The
+   decks carry a `.save` line and only the stop entries are deleted.
+
+Bias line settles after the clock starts
+   From a DC operating point the bias line sits at 822 mV with the tails
+   parked, and it rises to 833 mV once the array clocks, with a time constant
+   near 130 ns at tt. The first searches started 20 ns after the clock and
+   found the +7 LSB threshold several mV away from a later one, so a 2 mV
+   decision test failed at tt. Every search now warms up for 100 cycles
+   (400 ns) in the same transient, and the linearity testbench reports how
+   far the line moves during the search (at most 1.35 mV).
+
+Trim search off by 0.74 LSB once
+   In the first ss sample, comparator 2 (a swapped sizing with a large fixed
+   capacitor) was trimmed to a code that left it 0.74 LSB from its target at
+   27 C. Its cause is not found yet; the case is kept open under dnl.
 
 Bisection sign
    The first bisection moved the wrong end of the window, so every search

@@ -29,7 +29,7 @@ First review
        device gated from vbias; nothing follows vdda. A replica lvt device
        holds its overdrive within 0.980 to 1.038 over supply and temperature
        at tt, ss and ff.
-     - `linearity` prints threshold_scale: {DR1_SCALE}. The replica overdrive
+     - `linearity` prints threshold_scale: 0.884 to 0.901 at ss_cold and 1.062 at ff_hot for comparator 15 (0.870 to 0.927 and 1.063 to 1.066 for comparator 1), three samples each. The replica overdrive
        is held, but the comparator thresholds are not: the outer sizings run
        their wide device near weak inversion, where the threshold follows
        kT/q. Open, in signoff/pending under dnl and inl.
@@ -39,7 +39,7 @@ First review
      - fatal (function_corners)
      - The conversion ramp runs from -0.45 V to +0.45 V at 0.25 LSB a sample.
      - `conversion` prints the first and last ramp input of every code at
-       each corner: {DR2_ENDS}.
+       each corner: code 0 ends and code 15 starts at -350.0 mV and +362.5 mV at tt, -312.5 mV and +312.5 mV at ss_cold, -375.0 mV and +400.0 mV at ff_hot, so every code is reached with 0.25 LSB samples.
    * - DR3
      - At ss_cold the tail falls into triode at the outermost trip point.
      - fatal (decision_time, sndr)
@@ -47,15 +47,15 @@ First review
        transmission gate, no series switch; 12 um tail in the +7 LSB
        comparator.
      - `decision` at ss_cold prints the tail's Vds - Vdsat during the
-       integration at the trip point: {DR3_HEADROOM}. Decision time
-       {DR3_TIME}.
+       integration at the trip point: -57 mV, so the tail is in triode at that trip point and the plan's 50 mV is missed. Decision time
+       1.466 ns against 1.6 ns.
    * - DR4
      - The outer comparator's trim steps bow out of the 1.071 window.
      - fatal (trim_step, trim_span)
      - The PMOS unit length is a parameter of every sizing (0.232 um to
        0.43 um). Codes are bisected to 0.002 LSB.
      - `trim` at thresholds 0 and 7 prints all fifteen steps at each process:
-       {DR4_STEPS}. Open, in signoff/pending.
+       0.174 to 0.211 LSB at tt, 0.155 to 0.176 LSB at ss and 0.199 to 0.231 LSB at ff, with step shapes of 1.04 to 1.10. Open, in signoff/pending.
    * - DR5
      - Trim residual counted once in the DNL and INL budgets.
      - serious (dnl, inl)
@@ -63,14 +63,14 @@ First review
        step above the target.
      - `tests/test_search.py` checks the nearest code for twelve synthetic
        cases and the half-step bound. `linearity` prints each comparator's
-       residual at 27 C and its drift at the corner: {DR5_RESIDUAL}.
+       residual at 27 C and its drift at the corner: within -0.13 to +0.11 LSB for 134 of the 135 comparators of the nine samples. Comparator 2 of the first ss sample ended at -0.74 LSB, which the search must not allow; that case is open under dnl.
    * - DR6
      - The CPU estimate was four times low.
      - fatal (CI completion)
      - Every search is one continuous clocked transient that a Python driver
        pauses and resumes in one ngspice process; a window is one clock
        cycle of the array. Searches bisect 6 steps within 0.75 LSB.
-     - Every testbench prints cpu_s. {DR6_CPU}
+     - Every testbench prints cpu_s. One array cycle takes 2.6 to 2.8 s of CPU, the slowest linearity sample 1487 s, and the whole `.ci/run` 40 minutes on 8 cores.
    * - DR7
      - Swapped comparators trim the other way.
      - minor
@@ -82,7 +82,7 @@ First review
      - minor
      - Drift budget of DR5.
      - `linearity` at ss_cold prints the drift of every comparator:
-       {DR8_DRIFT}.
+       -0.91 to +1.10 LSB over the three samples, largest at comparators 2, 14 and 15, against -0.46 to +0.43 LSB at ff_hot.
 
 Second review
 -------------
@@ -106,7 +106,7 @@ Second review
        tt, with a time constant near 130 ns. Every search is now one
        continuous clocked transient that starts after 100 cycles (400 ns).
      - Own row `search_settled` in signoff/kumlet.toml: the bias line moves
-       by at most 2 mV during a search ({CASE1_DRIFT}).
+       by at most 2 mV during a search (0.86 to 1.35 mV over the nine linearity samples).
    * - 2
      - A bias allowed 8% of process spread makes the trim span and step rows
        incompatible.
@@ -114,7 +114,7 @@ Second review
      - None yet. The bias holds the replica overdrive within 3.5% over
        process, but the trim step moves further because the PMOS unit's
        capacitance change follows process too.
-     - `trim` at each process: {CASE2_SPAN}. Open, in signoff/pending.
+     - `trim` at each process: span 2.88 LSB at tt, 2.46 LSB at ss and 3.25 LSB at ff for threshold 0, and 2.89, 2.50 and 3.25 LSB for threshold 7. Open, in signoff/pending.
    * - 3
      - A bisection that is not bracketed returns the end of its window and
        hides a DNL failure.

@@ -32,11 +32,38 @@ temperature -40 to 105 C.
 ## Results
 
 Every row of the specification, from the schematic with estimated wire
-loads, in `signoff run signoff/kumlet.toml` of this revision ({RUN}). Corners
+loads, in the `signoff run signoff/kumlet.toml` that `.ci/run` made on a clean clone of
+this revision; its verdict is SIGNOFF OPEN. Corners
 are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors
-high) and ff_hot (ff, 105 C, 1.98 V, low). Rows in signoff/pending are open.
+high) and ff_hot (ff, 105 C, 1.98 V, low). Rows in signoff/pending are open, each with its
+reason. The converter's ramp at typical is in doc/convert_tt.png, a copy of
+the plot that `make convert` writes.
 
-{RESULTS}
+| Row | Limit | Figure, worst (range) | Where | From | Status |
+|---|---|---|---|---|---|
+| dnl | ≤ 0.4 LSB | 0.628 LSB (0.120 to 0.628) | ss_cold sample 3 | schematic | open |
+| inl | ≤ 0.5 LSB | 0.649 LSB (0.087 to 0.649) | ss_cold sample 1 | schematic | open |
+| missing_codes | ≤ 0 codes | 0 | all nine runs | schematic | met |
+| threshold_sigma | ≤ 0.35 LSB | 0.310 LSB (0.106 to 0.310) | tt, threshold 6 | schematic | met |
+| trim_span | ≥ 2.8 LSB | 2.46 LSB (2.46 to 3.25) | ss_cold, threshold 0 | schematic | open |
+| trim_step | ≤ 0.2 LSB | 0.231 LSB (0.174 to 0.231) | ff_hot, threshold 0 | schematic | open |
+| kickback_shift | ≤ 0.15 LSB | 0.648 LSB (0.324 to 0.648) | ss_cold | schematic | open |
+| decision_time | ≤ 1.6 ns | 1.466 ns | ss_cold | schematic | met |
+| sndr | ≥ 23.5 dB | not measured | | model, not built | open |
+| sndr_stretch | ≥ 24.5 dB | not measured | | model, not built | stretch |
+| model_agreement | ≤ 0.1 LSB | not measured | | model, not built | open |
+| analog_power | ≤ 4 mW | 1.690 mW | tt | schematic | met |
+| noise_stretch | ≤ 0.03 LSB | 0.0248 LSB (0.0116 to 0.0248), estimated from .noise | ff_hot | schematic | stretch, met |
+| function_typical | ≤ 1 code | 1 | tt | schematic | met |
+| function_corners | ≤ 0 codes | 0 | tt, ss_cold, ff_hot | schematic | met |
+| bias_startup | ≤ 20 us | 11.2 us (6.6 to 11.2) | ss_cold | schematic | met |
+| encoder_bench | ≤ 0 samples | not measured | | logic, not built | open |
+| encoder_bench_length | ≥ 4096 samples | not measured | | logic, not built | open |
+| encoder_reset | ≤ 0 cycles | not measured | | logic, not built | open |
+| encoder_setup_slack | ≥ 0 ns | not measured | | flow, not built | open |
+| encoder_hold_slack | ≥ 0 ns | not measured | | flow, not built | open |
+| encoder_route | ≤ 0 violations | not measured | | flow, not built | open |
+| search_settled (own row) | ≤ 2 mV | 1.35 mV (0.86 to 1.35) | ss_cold sample 3 | schematic | met |
 
 ## Tools
 
