@@ -70,7 +70,7 @@ First review
      - Every search is one continuous clocked transient that a Python driver
        pauses and resumes in one ngspice process; a window is one clock
        cycle of the array. Searches bisect 6 steps within 0.75 LSB.
-     - Every testbench prints cpu_s. One array cycle takes 2.6 to 2.8 s of CPU, the slowest linearity sample 1487 s, and the whole `.ci/run` 40 minutes on 8 cores.
+     - Every testbench prints cpu_s. One array cycle takes 2.3 to 2.8 s of CPU, the slowest linearity sample 1325 to 1487 s, and the whole `.ci/run` 35 to 40 minutes on 8 cores.
    * - DR7
      - Swapped comparators trim the other way.
      - minor

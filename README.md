@@ -32,12 +32,12 @@ temperature -40 to 105 C.
 ## Results
 
 Every row of the specification, from the schematic with estimated wire
-loads, in the `signoff run signoff/kumlet.toml` that `.ci/run` made on a clean clone of
-this revision; its verdict is SIGNOFF OPEN. Corners
-are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors
-high) and ff_hot (ff, 105 C, 1.98 V, low). Rows in signoff/pending are open, each with its
-reason. The converter's ramp at typical is in doc/convert_tt.png, a copy of
-the plot that `make convert` writes.
+loads, in the `signoff run signoff/kumlet.toml` that `.ci/run` made on a clean
+clone; its verdict is SIGNOFF OPEN. Corners are tt (27 C, 1.8 V), ss_cold (ss,
+-40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 105 C, 1.98 V,
+low). Rows in signoff/pending are open, each with its reason. The converter's
+ramp at typical is in doc/convert_tt.png, a copy of the plot that
+`make convert` writes.
 
 | Row | Limit | Figure, worst (range) | Where | From | Status |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ make check      # unit tests, then signoff run on every configuration in signoff
 ```
 
 `make tables` builds the gm/ID and delay tables that the sizing comments cite
-into build/tables/. `make cosim` builds the encoder's co-simulation library.
+into build/tables/, and writes the plot doc/lvt_gm_id.png from them. `make cosim` builds the encoder's co-simulation library.
 
 | Folder | Contents |
 |---|---|
