@@ -92,7 +92,7 @@ class Core:
         self.folder = pathlib.Path(folder)
         self.vdd = vdd
         self.outputs = outputs
-        # An interactive save is ignored in pipe mode, so the deck carries it.
+        # The saves go in the deck, so they hold from the first analysis on.
         names = " ".join([f"t{k}" for k in outputs] + ["clk", "vbias"] + list(save))
         if not deck_text.rstrip().endswith(".end"):
             raise SpiceError("deck does not end with .end")
