@@ -6,6 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/encoder.mk
 include mk/tables.mk
 include mk/layout.mk
+include mk/datasheet.mk
+include mk/logic.mk
 
 .PHONY: all deps test check signoff convert blocks crossings lint clean
 
@@ -27,6 +29,7 @@ test: deps
 
 lint:
 	verilator --lint-only -Wall rtl/encoder.sv
+	verilator --lint-only -Wall --top-module kumlet_model rtl/kumlet_model.sv rtl/encoder.sv
 
 # Unit tests first, then every sign-off configuration whole
 check: all lint test signoff

@@ -64,7 +64,7 @@ def extracted(netlist, cell="comparator_edge"):
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text)
     if not match:
         raise SpiceError(f"{netlist}: no subcircuit {cell}")
-    return not re.search(r"(?im)^x\S*\s.*\scomparator_core\s*$", match.group(0))
+    return not re.search(r"(?im)^x\S*\s.*\scomparator_core(\s|$)", match.group(0))
 
 
 def core_node(instance, net, flat):

@@ -5,17 +5,23 @@ corner's header and the listed cells, and prints its figures as name = value.
 """
 
 import argparse
+import math
 import os
 import pathlib
 import re
 import resource
+import subprocess
 import sys
 import time
 
-from kumlet.array import OUTER, TIMING_OPTIONS, TIMING_STEP, Core, core_deck, edge
+from kumlet import model as real_model
+from kumlet.array import (COMMON_MODE, COMPARATORS, MAX_STEP, OPTIONS, OUTER, TIMING_OPTIONS, TIMING_STEP,
+                          Core, core_deck, edge, standard_cells, trim_bits)
+from kumlet.conversion import converter_ramp, read_columns
 from kumlet.linearity import LSB, largest_neighbour_step, terminal_drift, terminal_linearity
 from kumlet.search import SearchError, bisect, code_levels, trim_search
 from kumlet.spice import SpiceError, signoff_environment, simulator_init
+from kumlet.transitions import transition_level
 
 PROJECT = pathlib.Path(__file__).resolve().parents[1]
 MID_CODE = 8
@@ -164,56 +170,90 @@ def session_figures(cores, far):
 
 # LINEARITY AFTER TRIM
 
+def drift_record():
+    """Whether a run also bisects its trimmed thresholds at 27 C and 1.8 V, for the drift record.
+
+    A run without mismatch and the first mismatch sample do. The other samples at a
+    corner away from 27 C and 1.8 V bisect at the corner alone, around the targets,
+    which saves about 90 array cycles a run.
+    """
+    seed = os.environ.get("SIGNOFF_SEED", "").strip()
+    if not seed:
+        return True
+    try:
+        return int(seed) <= 1
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_SEED {seed!r} is not an integer") from None
+
+
 def linearity():
     header, netlist, folder = signoff_environment()
     temp, vdd = corner_conditions()
     targets = [(k - 8) * LSB for k in range(1, 16)]
     signs = [-1] * 7 + [1] * 8
+    nominal_corner = at_nominal(temp, vdd)
+    record = nominal_corner or drift_record()
 
     nominal = header_at(header, folder, "nominal", NOMINAL_TEMP, NOMINAL_VDD)
     core = Core(core_deck(nominal, netlist, PROJECT), folder, "trim_search", NOMINAL_VDD)
     cores = [core]
     try:
         trim = trim_search(core.probe, targets, signs, [EXPECTED_STEP] * 15)
-        widths = [UNTRIMMED_HALF_WIDTH if side else TRIMMED_HALF_WIDTH for side in trim.beyond]
-        trimmed = bisect(core.probe, trim.codes, targets, widths, RESOLUTION, WIDEN)
+        if record:
+            widths = [UNTRIMMED_HALF_WIDTH if side else TRIMMED_HALF_WIDTH for side in trim.beyond]
+            trimmed = bisect(core.probe, trim.codes, targets, widths, RESOLUTION, WIDEN)
         drift = {node: settling(core, node) for node in ("vbias", "vcas")}
     finally:
         core.close()
 
-    if at_nominal(temp, vdd):
+    if nominal_corner:
         corner = trimmed
     else:
         core = Core(core_deck(header, netlist, PROJECT), folder, "corner", vdd)
         cores.append(core)
         try:
-            corner = bisect(core.probe, trim.codes, trimmed, CORNER_HALF_WIDTH, RESOLUTION, WIDEN)
+            if record:
+                corner = bisect(core.probe, trim.codes, trimmed, CORNER_HALF_WIDTH, RESOLUTION, WIDEN)
+            else:
+                # the window of the recorded runs, so that the session is no longer and the
+                # bias lines move no more; a threshold beyond it widens the window
+                widths = [UNTRIMMED_HALF_WIDTH if side else CORNER_HALF_WIDTH for side in trim.beyond]
+                corner = bisect(core.probe, trim.codes, targets, widths, RESOLUTION, WIDEN)
             drift = {node: max(drift[node], settling(core, node)) for node in drift}
         finally:
             core.close()
 
-    far = far_from(cores[0].undecided, lambda event: [trimmed[event.comparator - 1]]
+    # Without the record, a window of the trim search at its final code is judged against
+    # the target, which the trimmed threshold lies within half a step of.
+    half_step = EXPECTED_STEP / 2
+    known = ((lambda index: [trimmed[index]]) if record else
+             (lambda index: [targets[index] - half_step, targets[index], targets[index] + half_step]))
+    far = far_from(cores[0].undecided, lambda event: known(event.comparator - 1)
                    if event.code == trim.codes[event.comparator - 1] else [])
     if len(cores) > 1:
         far += far_from(cores[1].undecided, lambda event: [corner[event.comparator - 1]])
     result = terminal_linearity(corner)
-    # drift from the terminal line: what the corner does to the DNL beyond a change of scale
-    line_drift = terminal_drift(trimmed, corner)
-    for k in range(15):
-        figure(f"terminal_drift_lsb_{k + 1}", line_drift[k] / LSB)
-    figure("terminal_drift_step_lsb", largest_neighbour_step(line_drift) / LSB)
+    if record:
+        # drift from the terminal line: what the corner does to the DNL beyond a change of scale
+        line_drift = terminal_drift(trimmed, corner)
+        for k in range(15):
+            figure(f"terminal_drift_lsb_{k + 1}", line_drift[k] / LSB)
+        figure("terminal_drift_step_lsb", largest_neighbour_step(line_drift) / LSB)
     for k in range(15):
         figure(f"trim_code_{k + 1}", trim.codes[k])
-        figure(f"residual_lsb_{k + 1}", (trimmed[k] - targets[k]) / LSB)
-        figure(f"drift_lsb_{k + 1}", (corner[k] - trimmed[k]) / LSB)
+        figure(f"error_lsb_{k + 1}", (corner[k] - targets[k]) / LSB)
+        if record:
+            figure(f"residual_lsb_{k + 1}", (trimmed[k] - targets[k]) / LSB)
+            figure(f"drift_lsb_{k + 1}", (corner[k] - trimmed[k]) / LSB)
         figure(f"untrimmable_{k + 1}", int(bool(trim.beyond[k])))
         if trim.beyond[k]:
             side = "above" if trim.beyond[k] > 0 else "below"
             note(f"comparator {k + 1} cannot reach its target: at code {trim.codes[k]} the "
                  f"target still lies {side} its threshold by more than half a step")
     figure("untrimmable", len(trim.untrimmable))
-    figure("threshold_scale", corner[14] / trimmed[14])
-    figure("threshold_scale_low", corner[0] / trimmed[0])
+    if record:
+        figure("threshold_scale", corner[14] / trimmed[14])
+        figure("threshold_scale_low", corner[0] / trimmed[0])
     figure("vbias_drift_mv", drift["vbias"] * 1e3)
     figure("vcas_drift_mv", drift["vcas"] * 1e3)
     cycles = session_figures(cores, far)
@@ -333,11 +373,6 @@ def kickback():
             half_width = TRIMMED_HALF_WIDTH if ohms == 1000 else 0.5 * LSB
             levels[ohms] = bisect(select(held, [index]), [MID_CODE] * 15, [centre], half_width,
                                   RESOLUTION, WIDEN)[0]
-            if ohms == 50:
-                # the threshold after a cycle at the far end of the range, for the record
-                far = select(core.probe, [index], before=lambda number, v: -7 * LSB)
-                after_far = bisect(far, [MID_CODE] * 15, [levels[50]], TRIMMED_HALF_WIDTH,
-                                   RESOLUTION, WIDEN)[0]
         # one settled decision each way at 1 kohm, 2 mV from the threshold
         for sign in (1, -1):
             level = levels[1000] + sign * OVERDRIVE
@@ -347,7 +382,6 @@ def kickback():
         core.close()
     figure("threshold_50_mv", levels[50] * 1e3)
     figure("threshold_1k_mv", levels[1000] * 1e3)
-    figure("memory_far_lsb", (after_far - levels[50]) / LSB)
     for name in moves[0]:
         figure(name, worst(move[name] for move in moves))
     session_figures([core], far_from(core.undecided, lambda event: list(levels.values())))
@@ -405,12 +439,353 @@ def decision():
     figure("time_ns", max(times) * 1e9)
 
 
+# MODEL PARAMETERS FROM BLOCK RUNS
+
+FULL_SCALE = 0.4
+TARGETS = [(k - 8) * LSB for k in range(1, COMPARATORS + 1)]
+SIGNS = [-1] * 7 + [1] * 8
+CORNER_FROM_TARGET = 0.5 * LSB     # trim residual and the corner's drift together
+WINDOW_HALF_WIDTH = 0.05 * LSB
+# Overdrives 16 to 1 apart, so that the regeneration adds 0.15 to 0.5 ns between them,
+# well above the timing error of the search decks' 200 ps steps. The smaller is 2 mV,
+# because the search decks' tolerances leave the threshold uncertain by a few tenths of
+# a millivolt: at 0.5 mV a decision went the wrong way at ss_cold and ff_hot.
+OVERDRIVES = (32e-3, 2e-3)
+WINDOW_STEPS = 4
+MODEL_SEED = 1
+MEMORY_MEASURED = (11, 14)     # comparators 12 and 15, four and seven LSB from mid-scale
+MID_SCALE = (7, 8, 9)
+RAMP_STEP = 0.02 * LSB
+RAMP_HALF_WIDTH = 0.3 * LSB
+RAMP_WARM_CYCLES = 12
+RAMP_LATENCY = 2
+
+
+def partial(probe, comparators):
+    """A probe over a few comparators that takes their trim codes alone; the rest sit at mid-code."""
+    def chosen(codes, pairs):
+        full = [MID_CODE] * COMPARATORS
+        for index, code in zip(comparators, codes):
+            full[index] = code
+        return probe(full, [(comparators[number], level) for number, level in pairs])
+    return chosen
+
+
+def timed_decision(core, codes, level, sign, before, vdd):
+    """Whether comparator 15 set its SR latch the right way before reg_clk rose, and both delays from clk."""
+    decided = core.probe(codes, [(OUTER - 1, level)], before=before)[0]
+    clock = core.measure(f"when v(clk)={vdd / 2} rise=1 td={edge(core.last_cycles[-1]) - 1e-9:.6e}")
+    register = core.measure(f"when v(reg_clk)={vdd / 2} rise=1 td={clock:.6e}") - clock
+    try:
+        output = core.measure(f"when v(t{OUTER})={vdd / 2} cross=1 td={clock:.6e}") - clock
+    except SpiceError:
+        output = None
+    in_time = decided == (sign > 0) and output is not None and output < register
+    return in_time, output, register
+
+
+def regeneration_window(large, small, delay_large, delay_small, register):
+    """Overdrive whose decision lands on the register edge, and the regeneration time constant.
+
+    A latch takes tau x ln(1/overdrive) plus a fixed time to decide, so two overdrives
+    give tau, and the delay of the smaller one is carried out to the register edge.
+    """
+    if not large > small > 0:
+        raise ValueError("overdrives must be positive, the first the larger")
+    tau = (delay_small - delay_large) / math.log(large / small)
+    if not tau > 0:
+        raise ValueError(f"no regeneration time resolved between {large * 1e3:g} and {small * 1e3:g} mV")
+    return small * math.exp(-(register - delay_small) / tau), tau
+
+
+def metastable_window(core, codes, level, vdd):
+    """Overdrive below which comparator 15 misses the rising edge of reg_clk, and the figures behind it.
+
+    The threshold of each sign is taken with the history of the timed decision (the cycle
+    before lies 1 LSB on the other side). Where both overdrives decide in time, the window
+    follows from the regeneration time constant between them; where the smaller misses,
+    it is bisected on a log scale between the two.
+    """
+    large, small = OVERDRIVES
+    windows, figures, thresholds = [], {}, []
+    for sign in (1, -1):
+        before = lambda number, v, step=-sign * LSB: v + step
+        probe = select(core.probe, [OUTER - 1], before=before)
+        threshold = bisect(probe, codes, [level], WINDOW_HALF_WIDTH, DECISION_RESOLUTION, WIDEN)[0]
+        thresholds.append(threshold)
+        results = {overdrive: timed_decision(core, codes, threshold + sign * overdrive, sign, before, vdd)
+                   for overdrive in OVERDRIVES}
+        name = "rise" if sign > 0 else "fall"
+        for overdrive, (in_time, output, register) in results.items():
+            if output is not None:
+                figures[f"delay_{name}_{overdrive * 1e3:g}mv_ns"] = output * 1e9
+            figures["reg_clk_ns"] = register * 1e9
+        if not results[large][0]:
+            raise SpiceError(f"comparator {OUTER} missed reg_clk at {large * 1e3:g} mV of overdrive")
+        if results[small][0]:
+            (_, fast, _), (_, slow, register) = results[large], results[small]
+            window, tau = regeneration_window(large, small, fast, slow, register)
+            figures[f"regeneration_{name}_ps"] = tau * 1e12
+            windows.append(window)
+            continue
+        low, high = small, large
+        for _ in range(WINDOW_STEPS):
+            middle = math.sqrt(low * high)
+            if timed_decision(core, codes, threshold + sign * middle, sign, before, vdd)[0]:
+                high = middle
+            else:
+                low = middle
+        windows.append(high)
+    return max(windows), figures, thresholds
+
+
+def memory_shifts(core, codes, thresholds):
+    """Shift of each measured comparator's threshold after a cycle at the low and at the high end of the range."""
+    levels = [thresholds[index] for index in MEMORY_MEASURED]
+    shifts = {}
+    for end in (-FULL_SCALE, FULL_SCALE):
+        probe = select(core.probe, MEMORY_MEASURED, before=lambda number, v, previous=end: previous)
+        shifted = bisect(probe, codes, levels, CORNER_HALF_WIDTH, RESOLUTION, WIDEN)
+        shifts[end] = [after - level for after, level in zip(shifted, levels)]
+    return {index: (shifts[-FULL_SCALE][number], shifts[FULL_SCALE][number])
+            for number, index in enumerate(MEMORY_MEASURED)}
+
+
+def memory_of_every_comparator(measured, thresholds):
+    """Shifts after a cycle at each end of the range for all fifteen, from the measured upper comparators.
+
+    The shift per volt of the previous input is interpolated over the distance of the
+    threshold from mid-scale, down to none at comparator 8, whose pair is symmetric.
+    Comparators 1 to 7 are swapped copies, so their low end is the high end of their twin.
+    """
+    slopes = {0: (0.0, 0.0)}
+    for index, (low, high) in measured.items():
+        level = thresholds[index]
+        slopes[index + 1 - 8] = (low / (level + FULL_SCALE), high / (FULL_SCALE - level))
+    known = sorted(slopes)
+
+    def slope(distance):
+        upper = min(number for number in known if number >= distance)
+        lower = max(number for number in known if number <= distance)
+        if upper == lower:
+            return slopes[upper]
+        weight = (distance - lower) / (upper - lower)
+        return tuple(a + weight * (b - a) for a, b in zip(slopes[lower], slopes[upper]))
+
+    memory_low, memory_high = [], []
+    for k in range(1, COMPARATORS + 1):
+        level = thresholds[k - 1]
+        low_slope, high_slope = slope(abs(k - 8))
+        if k >= 8:
+            memory_low.append(low_slope * (level + FULL_SCALE))
+            memory_high.append(high_slope * (FULL_SCALE - level))
+        else:
+            memory_low.append(-high_slope * (level + FULL_SCALE))
+            memory_high.append(-low_slope * (FULL_SCALE - level))
+    return memory_low, memory_high
+
+
+def model_blocks(chosen, extras):
+    """Trim codes at 27 C and 1.8 V and thresholds at the corner of the chosen comparators.
+
+    With extras, also the metastability window and the kickback memory of comparator 15.
+    The comparators left out keep mid-code and their targets.
+    """
+    header, netlist, folder = signoff_environment()
+    temp, vdd = corner_conditions()
+    targets = [TARGETS[index] for index in chosen]
+    nominal = header_at(header, folder, "nominal", NOMINAL_TEMP, NOMINAL_VDD)
+    core = Core(core_deck(nominal, netlist, PROJECT), folder, "trim_search", NOMINAL_VDD, save=("reg_clk",))
+    cores = [core]
+    blocks = {}
+    try:
+        trim = trim_search(partial(core.probe, chosen), targets, [SIGNS[index] for index in chosen],
+                           [EXPECTED_STEP] * len(chosen))
+        codes = [MID_CODE] * COMPARATORS
+        for index, code in zip(chosen, trim.codes):
+            codes[index] = code
+        if not at_nominal(temp, vdd):
+            core.close()
+            core = Core(core_deck(header, netlist, PROJECT), folder, "corner", vdd, save=("reg_clk",))
+            cores.append(core)
+        # at 27 C and 1.8 V a trimmed threshold lies within half a step of its target
+        width = TRIMMED_HALF_WIDTH if at_nominal(temp, vdd) else CORNER_FROM_TARGET
+        widths = [UNTRIMMED_HALF_WIDTH if side else width for side in trim.beyond]
+        found = bisect(select(core.probe, chosen), codes, targets, widths, RESOLUTION, WIDEN)
+        thresholds = list(TARGETS)
+        for index, level in zip(chosen, found):
+            thresholds[index] = level
+        blocks.update(codes=codes, thresholds=thresholds, beyond=trim.beyond, window=0.0,
+                      known={index + 1: [level] for index, level in zip(chosen, found)})
+        if extras:
+            window, figures, timed = metastable_window(core, codes, thresholds[OUTER - 1], vdd)
+            memory = memory_shifts(core, codes, thresholds)
+            blocks.update(window=window, memory=memory, timing=figures)
+            blocks["known"][OUTER] += timed
+            for index, shifts in memory.items():
+                blocks["known"][index + 1] += [thresholds[index] + shift for shift in shifts]
+    finally:
+        core.close()
+    blocks["cores"] = cores
+    return blocks
+
+
+def block_figures(blocks, chosen):
+    known = blocks["known"]
+    far = far_from([event for core in blocks["cores"] for event in core.undecided],
+                   lambda event: known.get(event.comparator, []) if event.code == blocks["codes"][event.comparator - 1]
+                   else [])
+    for index in chosen:
+        figure(f"trim_code_{index + 1}", blocks["codes"][index])
+        figure(f"threshold_mv_{index + 1}", blocks["thresholds"][index] * 1e3)
+        if blocks["beyond"][chosen.index(index)]:
+            note(f"comparator {index + 1} cannot reach its target at 27 C and 1.8 V")
+    return session_figures(blocks["cores"], far)
+
+
+# MODEL SNDR
+
+def model_sndr():
+    _, _, folder = signoff_environment()
+    chosen = list(range(COMPARATORS))
+    blocks = model_blocks(chosen, extras=True)
+    low, high = memory_of_every_comparator(blocks["memory"], blocks["thresholds"])
+    real_model.write_parameters(folder / real_model.PARAMETERS, blocks["thresholds"], blocks["window"],
+                                low, high, MODEL_SEED)
+    sndr, codes = real_model.sine_sndr(folder)
+    (folder / "sine_codes.txt").write_text("".join(f"{code}\n" for code in codes))
+    block_figures(blocks, chosen)
+    for name, value in blocks["timing"].items():
+        figure(name, value)
+    figure("window_uv", blocks["window"] * 1e6)
+    for index, (shift_low, shift_high) in blocks["memory"].items():
+        figure(f"memory_low_lsb_{index + 1}", shift_low / LSB)
+        figure(f"memory_high_lsb_{index + 1}", shift_high / LSB)
+    figure("cpu_s", cpu_seconds())
+    figure("sndr_db", sndr)
+
+
+# MODEL AGAINST TRANSISTORS
+
+def ramp_levels(centres):
+    """Input of every cycle: a warm-up, then for each centre a lead-in sample and a rising window."""
+    count = round(2 * RAMP_HALF_WIDTH / RAMP_STEP) + 1
+    windows = [[centre - RAMP_HALF_WIDTH + step * RAMP_STEP for step in range(count)] for centre in centres]
+    levels = [windows[0][0] - RAMP_STEP] * RAMP_WARM_CYCLES
+    starts = []
+    for window in windows:
+        levels.append(window[0] - RAMP_STEP)
+        starts.append(len(levels))
+        levels += window
+    return levels, [(start, start + count) for start in starts]
+
+
+def converter_deck(header, netlist, codes, levels, vdd, stop):
+    """Whole converter, encoder in d_cosim, with fixed trim codes and one input level a cycle."""
+    points = {1: [(0.0, levels[0])], -1: [(0.0, levels[0])]}
+    for cycle, (previous, level) in enumerate(zip(levels, levels[1:]), 1):
+        start = edge(cycle) - 1.2e-9
+        for sign in points:
+            points[sign] += [(start, previous), (start + 100e-12, level)]
+
+    def source(name, node, sign):
+        pairs = " ".join(f"{time:.6e} {COMMON_MODE + sign * level / 2:.7f}" for time, level in points[sign])
+        return f"{name} {node} 0 pwl({pairs})"
+
+    trims = [f"trim{k}_{bit}" for k in range(1, COMPARATORS + 1) for bit in range(4)]
+    lines = [
+        "* kumlet converter on ramp windows",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {standard_cells()}",
+        f".include {PROJECT / 'netlists' / 'flash.spice'}",
+        f".include {PROJECT / 'netlists' / 'kumlet.spice'}",
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vddd}",
+        "Vclk clk_src 0 pulse(0 {vdd} 1.95n 100p 100p 1.9n 4n)",
+        "Rclk clk_src clk 50",
+        source("Vinp", "inp_src", 1),
+        source("Vinn", "inn_src", -1),
+        "Rinp inp_src vinp 100",
+        "Rinn inn_src vinn 100",
+        "Vrst rst_n 0 pwl(0 0 7n 0 7.1n {vddd})",
+        "XADC vinp vinn clk rst_n " + " ".join(trims) + " dout0 dout1 dout2 dout3 vdda 0 vddd 0 kumlet",
+    ]
+    for k in range(1, COMPARATORS + 1):
+        for bit, level in enumerate(trim_bits(codes[k - 1])):
+            lines.append(f"Vtrim{k}_{bit} trim{k}_{bit} 0 {vdd * level:g}")
+    lines += [f"Cd{bit} dout{bit} 0 5f" for bit in range(4)]
+    lines += [
+        OPTIONS,
+        ".control",
+        "set num_threads=1",
+        "save clk inp_src inn_src dout0 dout1 dout2 dout3 vddd",
+        f"cd {PROJECT}",
+        f"tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}",
+        "cd $inputdir",
+        "let vin = v(inp_src) - v(inn_src)",
+        "wrdata ramp.txt clk vin dout0 dout1 dout2 dout3 vddd",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_ramp(codes, levels, vdd):
+    header, netlist, folder = signoff_environment()
+    stop = edge(len(levels) + RAMP_LATENCY) + 2e-9
+    deck = folder / "ramp.sp"
+    deck.write_text(converter_deck(header, netlist, codes, levels, vdd, stop))
+    (folder / "ramp.txt").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "ramp.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / "ramp.txt").is_file():
+        raise SpiceError(f"converter ramp failed (exit {result.returncode}); see ramp.log")
+    inputs, ramp_codes = converter_ramp(read_columns(folder / "ramp.txt", 7), 0, len(levels))
+    worst = max(abs(value - level) for value, level in zip(inputs, levels))
+    if worst > 1e-5:
+        raise SpiceError(f"converter input off its level by {worst * 1e3:.3f} mV at a sampling instant")
+    return ramp_codes
+
+
+def model_check():
+    _, _, folder = signoff_environment()
+    _, vdd = corner_conditions()
+    chosen = [k - 1 for k in MID_SCALE]
+    blocks = model_blocks(chosen, extras=False)
+    cycles = block_figures(blocks, chosen)
+
+    # On a ramp that rises 0.02 LSB a cycle the kickback memory moves a threshold by a
+    # few microvolts, and the metastability window is narrower still, so the model
+    # here holds the three thresholds alone.
+    centres = [blocks["thresholds"][index] for index in chosen]
+    levels, spans = ramp_levels(centres)
+    real_model.write_parameters(folder / real_model.PARAMETERS, blocks["thresholds"], 0.0, 0.0, 0.0, MODEL_SEED)
+    model_codes = real_model.run(folder, levels)
+    transistor_codes = transistor_ramp(blocks["codes"], levels, vdd)
+
+    errors = []
+    for code, (start, end) in zip(MID_SCALE, spans):
+        window = levels[start:end]
+        modelled = transition_level(window, model_codes[start:end], code)
+        measured = transition_level(window, transistor_codes[start:end], code)
+        figure(f"transition_model_mv_{code}", modelled * 1e3)
+        figure(f"transition_transistor_mv_{code}", measured * 1e3)
+        errors.append(abs(modelled - measured))
+    figure("ramp_cycles", len(levels))
+    figure("cpu_s_per_cycle", cpu_seconds() / (cycles + len(levels)))
+    figure("cpu_s", cpu_seconds())
+    figure("transition_error_lsb", max(errors) / LSB)
+
+
 BENCHES = {
     "linearity": linearity,
     "trim": trim,
     "offset": offset,
     "kickback": kickback,
     "decision": decision,
+    "model_sndr": model_sndr,
+    "model_check": model_check,
 }
 
 
@@ -423,7 +798,7 @@ def main(argv=None):
         _, _, folder = signoff_environment()
         simulator_init(folder)
         BENCHES[args.bench]()
-    except (SpiceError, SearchError, ValueError) as error:
+    except (SpiceError, SearchError, ValueError, real_model.ModelError) as error:
         print(f"{args.bench} failed: {error}", file=sys.stderr)
         return 1
     print(f"# wall {time.time() - started:.1f} s", file=sys.stderr)

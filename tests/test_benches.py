@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from kumlet import array
+from kumlet import array, benches
 from kumlet.array import Core, Deck, Undecided, WarmUp, core_deck, core_node, edge, extracted, trim_bits
 from kumlet.benches import RESOLUTION, far_from, header_at, offset_level, select, settling, sizings, swings, worst
 from kumlet.linearity import LSB
@@ -90,6 +90,14 @@ def test_extracted_edge_is_told_from_the_schematic(tmp_path):
     flat.write_text(FLAT_EDGE + ".subckt comparator a b\nXCORE a b comparator_core\n.ends\n")
     assert extracted(schematic) is False
     assert extracted(flat) is True
+
+
+def test_schematic_edge_with_parameters_on_the_instance_line(tmp_path):
+    # the sign-off command joins continuation lines, so the parameters follow the subcircuit name
+    joined = tmp_path / "joined.spice"
+    joined.write_text(".subckt comparator_edge inp inn vdda vssa\n"
+                      "XCORE inp inn vdda vssa comparator_core w_inp=3.3 w_inn=66\n.ends comparator_edge\n")
+    assert extracted(joined) is False
 
 
 def test_netlist_without_the_edge_comparator_fails(tmp_path):
@@ -387,3 +395,65 @@ def test_warm_up_lasts_until_the_lines_settle():
 def test_warm_up_keeps_its_bounds():
     assert settling_core(WarmUp(), 0.0, 13.5)._warm_up() == 8
     assert settling_core(WarmUp(maximum=40), 20e-3, 13.5)._warm_up() == 40
+
+
+# MODEL PARAMETERS
+
+def test_window_from_two_decision_delays():
+    tau, fixed, register = 60e-12, 1.0e-9, 2.2e-9
+
+    def delay(overdrive):
+        return fixed + tau * math.log(1 / overdrive)
+
+    window, found = benches.regeneration_window(8e-3, 0.5e-3, delay(8e-3), delay(0.5e-3), register)
+    assert found == pytest.approx(tau, rel=1e-9)
+    assert delay(window) == pytest.approx(register, abs=1e-15)
+    assert window == pytest.approx(math.exp(-(register - fixed) / tau), rel=1e-9)
+
+
+def test_window_needs_a_slower_small_overdrive():
+    with pytest.raises(ValueError):
+        benches.regeneration_window(8e-3, 0.5e-3, 1.2e-9, 1.1e-9, 2.2e-9)
+    with pytest.raises(ValueError):
+        benches.regeneration_window(0.5e-3, 8e-3, 1.2e-9, 1.1e-9, 2.2e-9)
+
+
+def test_memory_of_every_comparator_from_two_measured():
+    thresholds = [(k - 8) * 0.05 for k in range(1, 16)]
+    # comparator 12: 0.6 LSB after the low end (0.6 V away), 0.1 LSB after the high end (0.2 V away)
+    # comparator 15: 1.5 LSB after the low end (0.75 V away), 0.2 LSB after the high end (0.05 V away)
+    measured = {11: (0.030, 0.005), 14: (0.075, 0.010)}
+    low, high = benches.memory_of_every_comparator(measured, thresholds)
+    assert low[14] == pytest.approx(0.075) and high[14] == pytest.approx(0.010)
+    assert low[11] == pytest.approx(0.030) and high[11] == pytest.approx(0.005)
+    assert low[7] == 0 and high[7] == 0
+    # comparator 10, halfway to comparator 12 in slope: 0.025 V/V x 0.5 V
+    assert low[9] == pytest.approx(0.025 * 0.5)
+    # comparator 13, a third of the way from 12 to 15: slopes 0.05 and 0.1 V/V, then 0.2 and 0.05 V/V
+    assert low[12] == pytest.approx((0.05 + (0.1 - 0.05) / 3) * 0.65)
+    assert high[12] == pytest.approx((0.025 + (0.2 - 0.025) / 3) * 0.15)
+    # swapped copies: the low end of comparator 1 is the high end of comparator 15, sign reversed
+    assert low[0] == pytest.approx(-0.010) and high[0] == pytest.approx(-0.075)
+    assert low[3] == pytest.approx(-0.005) and high[3] == pytest.approx(-0.030)
+
+
+def test_ramp_windows_around_each_centre():
+    levels, spans = benches.ramp_levels([-0.05, 0.0])
+    step = benches.RAMP_STEP
+    assert len(spans) == 2 and all(end - start == 31 for start, end in spans)
+    for (start, end), centre in zip(spans, (-0.05, 0.0)):
+        window = levels[start:end]
+        assert window[0] == pytest.approx(centre - 0.015) and window[-1] == pytest.approx(centre + 0.015)
+        assert levels[start - 1] == pytest.approx(window[0] - step)
+    assert levels[:benches.RAMP_WARM_CYCLES] == [levels[benches.RAMP_WARM_CYCLES]] * benches.RAMP_WARM_CYCLES
+
+
+def test_drift_record_on_the_first_sample_only(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert benches.drift_record() is True
+    for seed, expected in (("1", True), ("0", True), ("2", False), ("3", False)):
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+        assert benches.drift_record() is expected
+    monkeypatch.setenv("SIGNOFF_SEED", "one")
+    with pytest.raises(SpiceError):
+        benches.drift_record()
