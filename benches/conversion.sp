@@ -33,8 +33,10 @@ Cd1 dout1 0 5f
 Cd2 dout2 0 5f
 Cd3 dout3 0 5f
 
-* KLU took about a third off the CPU of the array runs
-.option klu
+* The search decks' settings: KLU, reltol 2e-3, trtol 14 and 200 ps steps took a third off
+* the CPU time, left every code of the ramp at tt as it was and moved the analog power
+* by 0.05% (KLU alone and 100 ps steps gave 3.794 mW).
+.option klu reltol=2e-3 trtol=14
 
 .control
 set num_threads=1
@@ -43,7 +45,7 @@ save clk inp_src inn_src dout0 dout1 dout2 dout3 vddd
 * d_cosim opens its library relative to the project when the run starts
 setcs project = "$ROOT"
 cd $project
-tran 100p 320n
+tran 200p 320n 0 200p
 cd $inputdir
 
 let vin = v(inp_src) - v(inn_src)

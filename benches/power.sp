@@ -27,14 +27,16 @@ Cd1 dout1 0 5f
 Cd2 dout2 0 5f
 Cd3 dout3 0 5f
 
-* KLU took about a third off the CPU of the array runs
-.option klu
+* The search decks' settings: KLU, reltol 2e-3, trtol 14 and 200 ps steps took a third off
+* the CPU time, left every code of the ramp at tt as it was and moved the analog power
+* by 0.05% (KLU alone and 100 ps steps gave 3.794 mW).
+.option klu reltol=2e-3 trtol=14
 
 .control
 save vdda vddd i(vdda) i(vddd)
 setcs project = "$ROOT"
 cd $project
-tran 100p 102n
+tran 200p 102n 0 200p
 cd $inputdir
 
 * twenty-five cycles after the first, from clk edge to clk edge

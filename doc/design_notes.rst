@@ -137,8 +137,8 @@ Large input steps remembered
    1.5 ns to bring it back after a large change. The static searches now
    order their windows by level, rising and falling on alternate batches, and
    hold an input that moves more than 2 LSB for a cycle before it is read.
-   The effect itself stays in the circuit: the kickback testbench records it
-   as memory_far_lsb, the threshold after a cycle at the far end of the range.
+   The effect itself stays in the circuit: model_sndr measures it as the
+   threshold after a cycle at each end of the range, and the model carries it.
 
 Trim steps depended on the time step
    With the search decks' tolerances (KLU, 200 ps, reltol 2e-3) the trim
@@ -202,33 +202,52 @@ Testbench loads left at the old sizes
    at 11.3 us.
 
 Far inputs starve the cascode (open)
-   After a cycle at -7 LSB the +7 LSB threshold lies about 1 LSB off
-   (kickback testbench, memory_far_lsb: 0.96 LSB at tt and 1.7 LSB at
-   ff_hot with 96 um tails). The cascodes are sized for half the tail
-   current, and with the input far from the threshold one side carries all
-   of it: that cascode's source falls to about 0.3 V, the wide input device
-   goes into triode and the common source sinks to 0.2 V. Precharge brings
-   the nodes back only through the small excess current of the precharge
-   pfets, and the wide device's drain starts the next cycle 60 to 100 mV
-   low. Wider clamp followers changed nothing. Three cascodes were tried on
-   the +7 LSB comparator, each with every sizing bisected again:
+   After a cycle at the far end of the range the outer thresholds lie well
+   off their static values. model_sndr measures it at tt: after a cycle at
+   -0.4 V, comparator 15 reads 1.69 LSB high and comparator 12 reads
+   0.29 LSB high. The cascodes are sized for half the tail current, and with
+   the input far from the threshold one side carries all of it. That
+   cascode's source falls to about 0.3 V, the wide input device goes into
+   triode and the common source sinks to 0.2 V. When the input steps back,
+   the wide device's gate also kicks the common source down by about 150 mV,
+   and the starved cascode recharges the drain too slowly. The drain then
+   starts the next evaluation 60 to 100 mV low. Wider clamp followers changed
+   nothing.
 
-   - 5.2 um / 1 um, the present cascodes: memory_far_lsb 1.04 LSB at tt,
-     0.34 LSB at ss_cold and 1.79 LSB at ff_hot, kickback_shift 0.0625 LSB at
-     tt and ss_cold and 0.0125 LSB at ff_hot.
-   - 10.4 um / 0.5 um: memory_far_lsb 0.0125 LSB at tt, ss_cold and ff_hot,
-     but kickback_shift 0.2625 LSB at tt and 0.3625 LSB at ss_cold. The pair
-     then runs saturated at its trip point, its thresholds moved by up to
-     -45 mV and tracked the corners within 7 mV.
-   - 10.4 um / 1 um, with the smaller fixed capacitors then in use:
-     memory_far_lsb 0.21 LSB at tt and 0.46 LSB at ff_hot, kickback_shift
-     0.2375 LSB at tt; 200 pF more on vcas left it at 0.2375 LSB, and the
-     same array with 5.2 um / 1 um cascodes gave 0.0625 LSB.
+   The 2015/4096 sine puts nearly every top sample right after a bottom one,
+   so this memory costs the model's SNDR 3.1 dB at tt (22.2 dB against 25.3 dB
+   for the same thresholds without memory, model_sndr). A wide-side cascode
+   for the whole tail current removes the memory, but every configuration
+   tried moved kickback_shift or the trim rows out of their limits. The
+   kickback testbench ran on the schematic array for each, with
+   comparator_edge in position 15:
 
-   kickback_shift is a row of the specification, so the cascodes stay at
-   5.2 um / 1 um and the memory of a far step stays open, listed in
-   signoff/pending. It bears on the SNDR at 2015/4096 of the clock rate, whose
-   samples jump by up to the full scale.
+   - 10.4 um / 0.5 um on both sides: memory 0.0125 LSB, kickback_shift
+     0.2625 LSB at tt and 0.3625 LSB at ss_cold (extracted comparator_edge).
+   - 10.4 um / 1 um on both sides: memory 0.21 LSB at tt, kickback_shift
+     0.2375 LSB at tt.
+   - 15.6 um / 1 um on the wide side of all fourteen skewed comparators:
+     memory 0.04 to 0.19 LSB, kickback_shift 0.19 LSB at tt and 0.34 LSB at
+     ss_cold. 7.8 um and 10.4 um gave 0.16 and 0.24 LSB at ss_cold.
+   - The same on comparators 2 to 14 alone: 0.19 LSB at ss_cold. On
+     comparators 1 and 15 alone: 0.14 LSB at ss_cold. The kick comes from the
+     far comparators, whose starved cascodes had kept their drains still.
+   - On comparator 15 alone, its pair bisected again to its old threshold:
+     0.04 LSB at tt and 0.06 LSB at ss_cold, and its memory fell to
+     0.16 LSB. Comparators 13 and 14 keep about 0.5 and 0.8 LSB of memory
+     (single-comparator probe), and with those the model still gives
+     23.7 dB at tt.
+   - On comparators 1, 2, 14 and 15, each pair bisected again: 0.21 LSB at
+     ss_cold.
+   - On comparators 1 to 3 and 13 to 15, each pair bisected again:
+     0.29 LSB at ss_cold, and the trim at threshold 7 stepped by 0.23 LSB
+     and at threshold 6 spanned only 2.59 LSB (trim testbench, schematic).
+
+   A comparator on its own showed no shift between 50 ohm and 1 kohm with
+   either cascode, so the shift is the kick of the far comparators on the
+   shared inputs. kickback_shift and the trim rows are rows of the
+   specification, so the cascodes stay at 5.2 um / 1 um and sndr is listed
+   in signoff/pending with these records.
 
 Trim span and step over process (open)
    The span follows the pair's operating point as well as the capacitors.
@@ -360,6 +379,25 @@ Silent build failure
    vlnggen exits 0 when Verilator fails, so the make rule removes the old
    library first and checks that a new one exists.
 
+Encoder logic
+-------------
+
+Count of ones too slow at the slow corner
+   The routed encoder missed setup by 3.2 ns at ss, 1.6 V and -40 C
+   (encoder_flow). A flip-flop takes about 0.9 ns from clock to output there,
+   and the count of fifteen corrected bits mapped onto a chain of seven full
+   adders of about 1.2 ns each. An adder tree still missed by 1.4 ns. The
+   encoder now marks the top of the corrected code and encodes its position,
+   which gives the same code for every single bubble, and setup holds with
+   0.13 ns to spare.
+
+Hold missed with inputs that change at the edge
+   With t taken to change right at the reg_clk edge, hold missed by 0.19 ns
+   once the inputs also arrived late, because the flow could not add delay
+   to them without breaking setup. The comparators precharge and hold their
+   SR latches until after the next clk rise, at least 1.7 ns after reg_clk,
+   so the constraint now gives the inputs 1.5 ns before they can change.
+
 Testbenches and measurements
 ----------------------------
 
@@ -399,3 +437,14 @@ Bisection sign
    The first bisection moved the wrong end of the window, so every search
    returned an end of the window. A unit test with a known threshold now
    guards it.
+
+Metastability window from wrong decisions
+   model_sndr first timed comparator 15 at 8 mV and 0.5 mV of overdrive. At
+   ss_cold and ff_hot the 0.5 mV decision went the wrong way, because the
+   search decks' tolerances leave the threshold uncertain by a few tenths of a
+   millivolt, and the window came out at 1.2 to 1.7 mV instead of microvolts.
+   The overdrives are now 32 mV and 2 mV. The window is an extrapolation of
+   the latch's exponential regeneration, and the two pairs of overdrives gave
+   time constants of 43 ps and 78 to 94 ps at tt, so its figure (0.15 uV at
+   tt from 32 and 2 mV, 14 uV from 8 and 0.5 mV) is known only to its order.
+   Either is below 0.001 LSB.

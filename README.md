@@ -39,13 +39,15 @@ simulates comparators.
 
 ## Known weaknesses
 
-- Memory of a far input. After a cycle at -7 LSB the +7 LSB threshold is
-  off by 1.04 LSB at tt, 0.34 LSB at ss_cold and 1.79 LSB at ff_hot. The
-  cascodes are sized for half the tail current, and the side that carries
-  all of it after a far input takes about a cycle to recover. It bears on the
-  SNDR of a sine near half the clock rate, whose samples jump by up to the
-  full scale; the model's testbench has yet to show how much. Cascodes sized for the whole current removed the memory but moved
-  the 1 kohm threshold by 0.24 to 0.36 LSB, past the kickback_shift row.
+- Memory of a far input. After a cycle at -0.4 V the +7 LSB threshold reads
+  1.7 LSB high at tt, 0.7 LSB at ss_cold and 2.3 LSB at ff_hot, and the
+  +4 LSB threshold about 0.3 LSB. The wide side's cascode is sized for half
+  the tail current and starves when that side carries all of it. The
+  2015/4096 sine puts nearly every top sample right after a bottom one, so
+  the model's SNDR falls to 22.2 dB at tt and 20.9 dB at ff_hot, below the
+  23.5 dB that the specification sets. Every wide-side cascode that removed
+  the memory raised the kick of the far comparators on the shared inputs past
+  the kickback_shift row (doc/design_notes.rst).
 - The hot corners are the slowest. The bias holds the overdrive, so the tail
   current at 105 C is about half of that at -40 C. A 2 mV decision takes
   1.95 ns at ff_hot and up to 2.39 ns at the crossed corners with 105 C,
@@ -55,6 +57,31 @@ simulates comparators.
   mean step spreads by 5.7% from ss to ff and the steps bow at the ends. At
   the skewed processes the span falls to 2.59 LSB (sf) and the step rises
   to 0.213 LSB (fs).
+
+## Model
+
+rtl/kumlet_model.sv is a real-number model of the converter. At each rising
+clk every comparator compares the sampled input with its threshold after
+trim plus a kickback memory term. The memory is linear in the previous
+sample on each side of the threshold, from nothing at the threshold to the
+shift measured after a cycle at that end of the range. An input within the
+metastability window of a threshold gives a decision from a seeded draw. The
+fifteen decisions go to rtl/encoder.sv itself, clocked on the clk fall as
+reg_clk is in the circuit.
+
+The model's parameters come from block runs at the corner that signoff
+names. model_sndr runs the trim search at 27 C and 1.8 V, bisects every
+array-loaded comparator at the corner, times comparator 15 at 32 mV and
+2 mV of overdrive to find the overdrive below which it misses reg_clk, and
+bisects comparators 12 and 15 after a cycle at each end of the range. The
+memory of the other comparators is interpolated from those two over their
+distance from mid-scale, down to none at comparator 8, whose pair is
+symmetric, and comparators 1 to 7 take the memory of their mirror images.
+The model then converts 4096 samples of a full-scale sine at 2015/4096 of
+the clock. model_check trims comparators 7 to 9, bisects them at the corner
+and compares the model's three mid-scale transitions with those of the whole
+transistor converter, encoder included, on ramps of 0.02 LSB steps in windows
+of 0.6 LSB around each.
 
 ## Results
 
@@ -116,9 +143,10 @@ doc/crossings.rst, and CPU times in doc/cpu_times.rst.
 ## Tools
 
 The machine must already have the sign-off command `signoff`, ngspice 45
-with d_cosim and vlnggen, Verilator, Yosys, Magic, netgen, the sky130A kit
-under `PDK_ROOT`, and Python 3 with pip. The last line of `signoff run` is
-its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+with d_cosim and vlnggen, Verilator, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts under `FLOW_HOME`, Magic, netgen, KLayout, the sky130A
+kit under `PDK_ROOT`, and Python 3 with pip. The last line of `signoff run`
+is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending. The Python packages
 that the project imports (numpy, matplotlib, pytest, gdstk) are pinned in
 requirements.txt, and `make deps` installs them; every make target that runs
@@ -133,7 +161,12 @@ make convert    # whole converter at typical on a ramp; codes plotted to build/c
 make check      # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws comparator_edge into build/layout/. `make crossings`
+`make layout` draws comparator_edge into build/layout/. `make logic` runs
+the encoder's reset test and its self-checking testbench around the model in
+Icarus, and `make encoder-flow` takes the encoder through the stock OpenROAD
+flow on sky130hd into build/flow/ (the flow's own `make lvs` fails as
+installed and is left out). `make datasheet BUILD=... RUN=...` remakes the
+datasheet's table and curves from a finished sign-off run. `make crossings`
 runs each block's shortest testbench at the crossed corners, outside CI.
 `make tables` builds the gm/ID and delay tables that the sizing comments cite
 into build/tables/. `make cosim` builds the encoder's co-simulation library.
@@ -144,10 +177,11 @@ into build/tables/. `make cosim` builds the encoder's co-simulation library.
 | cells/ | one SPICE subcircuit a block: bias, clock_gen, comparator_core, comparator, comparator_edge, trim_bank, encoder_io |
 | netlists/ | the fifteen-comparator array (flash) and the macro (kumlet) |
 | layout/ | the gdstk script of comparator_edge |
-| rtl/ | the encoder and its co-simulation wrapper |
-| benches/ | ngspice testbenches and the command testbench of comparator_edge |
-| kumlet/ | Python: searches, linearity, ramp analysis, command testbenches, crossed-corner tables, sizing tables |
+| rtl/ | the encoder, its co-simulation wrapper and the real-number model |
+| flow/ | the encoder's OpenROAD flow script, its configuration and constraints |
+| benches/ | ngspice testbenches, the command testbench of comparator_edge, and the SystemVerilog testbenches of the encoder and the model |
+| kumlet/ | Python: searches, linearity, ramp analysis, SNDR and transition levels, the model's runner, command testbenches, the flow's reports, the datasheet, crossed-corner tables, sizing tables |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | crossings/ | the configuration of the crossed corners |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review, design notes, crossed corners, CPU times and plots |
+| doc/ | datasheet, design review, design notes, crossed corners, CPU times and plots |
