@@ -455,9 +455,10 @@ WINDOW_STEPS = 4
 MODEL_SEED = 1
 MEMORY_MEASURED = (11, 14)     # comparators 12 and 15, four and seven LSB from mid-scale
 MID_SCALE = (7, 8, 9)
+RAMP_GROUPS = ((8,), (7, 9))
 RAMP_STEP = 0.02 * LSB
 RAMP_HALF_WIDTH = 0.3 * LSB
-RAMP_WARM_CYCLES = 12
+RAMP_WARM_CYCLES = 8         # 2 mV of vbias moves the +7 LSB threshold by 0.027 LSB, a +1 LSB one by a seventh of it
 RAMP_LATENCY = 2
 
 
@@ -680,7 +681,7 @@ def ramp_levels(centres):
     return levels, [(start, start + count) for start in starts]
 
 
-def converter_deck(header, netlist, codes, levels, vdd, stop):
+def converter_deck(header, netlist, codes, levels, vdd, stop, data):
     """Whole converter, encoder in d_cosim, with fixed trim codes and one input level a cycle."""
     points = {1: [(0.0, levels[0])], -1: [(0.0, levels[0])]}
     for cycle, (previous, level) in enumerate(zip(levels, levels[1:]), 1):
@@ -724,28 +725,46 @@ def converter_deck(header, netlist, codes, levels, vdd, stop):
         f"tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}",
         "cd $inputdir",
         "let vin = v(inp_src) - v(inn_src)",
-        "wrdata ramp.txt clk vin dout0 dout1 dout2 dout3 vddd",
+        f"wrdata {data} clk vin dout0 dout1 dout2 dout3 vddd",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def transistor_ramp(codes, levels, vdd):
+def transistor_ramp(codes, levels, vdd, name):
     header, netlist, folder = signoff_environment()
     stop = edge(len(levels) + RAMP_LATENCY) + 2e-9
-    deck = folder / "ramp.sp"
-    deck.write_text(converter_deck(header, netlist, codes, levels, vdd, stop))
-    (folder / "ramp.txt").unlink(missing_ok=True)
+    deck = folder / f"{name}.sp"
+    data = folder / f"{name}.txt"
+    deck.write_text(converter_deck(header, netlist, codes, levels, vdd, stop, data.name))
+    data.unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "ramp.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (folder / "ramp.txt").is_file():
-        raise SpiceError(f"converter ramp failed (exit {result.returncode}); see ramp.log")
-    inputs, ramp_codes = converter_ramp(read_columns(folder / "ramp.txt", 7), 0, len(levels))
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not data.is_file():
+        raise SpiceError(f"converter ramp failed (exit {result.returncode}); see {name}.log")
+    inputs, ramp_codes = converter_ramp(read_columns(data, 7), 0, len(levels))
     worst = max(abs(value - level) for value, level in zip(inputs, levels))
     if worst > 1e-5:
         raise SpiceError(f"converter input off its level by {worst * 1e3:.3f} mV at a sampling instant")
     return ramp_codes
+
+
+def transition_error(window, model_codes, transistor_codes, code):
+    """Model and transistor transition of a code in one ramp window, and their difference.
+
+    A transistor transition outside the window leaves the transistor level unknown, and the
+    difference is then a lower bound: the distance from the model's level to the window's
+    far end.
+    """
+    modelled = transition_level(window, model_codes, code)
+    below = sum(1 for value in transistor_codes if value < code)
+    if below == len(transistor_codes):
+        return modelled, None, window[-1] - modelled
+    if below == 0:
+        return modelled, None, modelled - window[0]
+    measured = transition_level(window, transistor_codes, code)
+    return modelled, measured, abs(modelled - measured)
 
 
 def model_check():
@@ -758,24 +777,33 @@ def model_check():
     # On a ramp that rises 0.02 LSB a cycle the kickback memory moves a threshold by a
     # few microvolts, and the metastability window is narrower still, so the model
     # here holds the three thresholds alone.
-    centres = [blocks["thresholds"][index] for index in chosen]
-    levels, spans = ramp_levels(centres)
     real_model.write_parameters(folder / real_model.PARAMETERS, blocks["thresholds"], 0.0, 0.0, 0.0, MODEL_SEED)
-    model_codes = real_model.run(folder, levels)
-    transistor_codes = transistor_ramp(blocks["codes"], levels, vdd)
 
+    # The middle transition runs first, on its own, and a transition outside its window
+    # ends the check there, because the figure already fails.
     errors = []
-    for code, (start, end) in zip(MID_SCALE, spans):
-        window = levels[start:end]
-        modelled = transition_level(window, model_codes[start:end], code)
-        measured = transition_level(window, transistor_codes[start:end], code)
-        figure(f"transition_model_mv_{code}", modelled * 1e3)
-        figure(f"transition_transistor_mv_{code}", measured * 1e3)
-        errors.append(abs(modelled - measured))
-    figure("ramp_cycles", len(levels))
-    figure("cpu_s_per_cycle", cpu_seconds() / (cycles + len(levels)))
+    ramp_cycles = 0
+    for part, group in enumerate(RAMP_GROUPS, 1):
+        levels, spans = ramp_levels([blocks["thresholds"][code - 1] for code in group])
+        model_codes = real_model.run(folder, levels)
+        transistor_codes = transistor_ramp(blocks["codes"], levels, vdd, f"ramp_{part}")
+        ramp_cycles += len(levels)
+        for code, (start, end) in zip(group, spans):
+            modelled, measured, error = transition_error(levels[start:end], model_codes[start:end],
+                                                         transistor_codes[start:end], code)
+            figure(f"transition_model_mv_{code}", modelled * 1e3)
+            if measured is None:
+                note(f"the transistor transition of code {code} lies outside its window, so its "
+                     f"difference from the model is at least {error / LSB:.3f} LSB")
+            else:
+                figure(f"transition_transistor_mv_{code}", measured * 1e3)
+            errors.append((measured is None, error))
+        if any(outside for outside, _ in errors):
+            break
+    figure("ramp_cycles", ramp_cycles)
+    figure("cpu_s_per_cycle", cpu_seconds() / (cycles + ramp_cycles))
     figure("cpu_s", cpu_seconds())
-    figure("transition_error_lsb", max(errors) / LSB)
+    figure("transition_error_lsb", max(error for _, error in errors) / LSB)
 
 
 BENCHES = {
@@ -800,6 +828,8 @@ def main(argv=None):
         BENCHES[args.bench]()
     except (SpiceError, SearchError, ValueError, real_model.ModelError) as error:
         print(f"{args.bench} failed: {error}", file=sys.stderr)
+        # the CPU of a failed run counts too
+        figure("cpu_s", cpu_seconds())
         return 1
     print(f"# wall {time.time() - started:.1f} s", file=sys.stderr)
     return 0

@@ -457,3 +457,20 @@ def test_drift_record_on_the_first_sample_only(monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "one")
     with pytest.raises(SpiceError):
         benches.drift_record()
+
+
+def test_transition_error_in_the_window_and_beyond_it():
+    window = [0.001 * index for index in range(11)]
+    model = [7] * 5 + [8] * 6              # model's transition at 4.5 mV
+    inside = [7] * 7 + [8] * 4             # transistors' at 6.5 mV
+    modelled, measured, error = benches.transition_error(window, model, inside, 8)
+    assert (modelled, measured, error) == pytest.approx((0.0045, 0.0065, 0.002))
+    # swapped roles give the same difference
+    assert benches.transition_error(window, inside, model, 8)[2] == pytest.approx(0.002)
+    # all below: the transistors' transition lies above the window, at least 5.5 mV away
+    modelled, measured, error = benches.transition_error(window, model, [7] * 11, 8)
+    assert measured is None and error == pytest.approx(0.010 - 0.0045)
+    modelled, measured, error = benches.transition_error(window, model, [8] * 11, 8)
+    assert measured is None and error == pytest.approx(0.0045)
+    with pytest.raises(ValueError):
+        benches.transition_error(window, [7] * 11, inside, 8)
