@@ -204,7 +204,7 @@ Testbench loads left at the old sizes
 Far inputs starve the cascode (open)
    After a cycle at the far end of the range the outer thresholds lie well
    off their static values. model_sndr measures it at tt: after a cycle at
-   -0.4 V, comparator 15 reads 1.69 LSB high and comparator 12 reads
+   -0.4 V, comparator 15 reads 1.66 to 1.69 LSB high and comparator 12 reads
    0.29 LSB high. The cascodes are sized for half the tail current, and with
    the input far from the threshold one side carries all of it. That
    cascode's source falls to about 0.3 V, the wide input device goes into
@@ -215,7 +215,7 @@ Far inputs starve the cascode (open)
    nothing.
 
    The 2015/4096 sine puts nearly every top sample right after a bottom one,
-   so this memory costs the model's SNDR 3.1 dB at tt (22.2 dB against 25.3 dB
+   so this memory costs the model's SNDR 3.0 dB at tt (22.3 dB against 25.3 dB
    for the same thresholds without memory, model_sndr). A wide-side cascode
    for the whole tail current removes the memory, but every configuration
    tried moved kickback_shift or the trim rows out of their limits. The
@@ -445,6 +445,20 @@ Metastability window from wrong decisions
    millivolt, and the window came out at 1.2 to 1.7 mV instead of microvolts.
    The overdrives are now 32 mV and 2 mV. The window is an extrapolation of
    the latch's exponential regeneration, and the two pairs of overdrives gave
-   time constants of 43 ps and 78 to 94 ps at tt, so its figure (0.15 uV at
-   tt from 32 and 2 mV, 14 uV from 8 and 0.5 mV) is known only to its order.
-   Either is below 0.001 LSB.
+   time constants of 43 ps and 78 to 94 ps at tt. Two runs at tt gave 0.15 uV
+   and 9 uV, so the figure is known only roughly. It stays below 0.003 LSB at
+   every corner (135 uV at ff_hot, where the decision at 2 mV lands 0.27 ns
+   before reg_clk).
+
+Planted trim fault changed nothing
+   The first patch of the model-moving fault crossed two trim bits of
+   comparator 8 on the macro's port list as well as on the array instance,
+   so the nets were only renamed and model_check still agreed. It now
+   crosses them on the instance alone. model_check then stopped with an error,
+   because the transistor transition of code 8 lay outside its window, and
+   signoff counts a row without a figure as not measured rather than as
+   caught. A transition outside its window now gives a lower bound, the
+   distance from the model's transition to the window's far end (0.29 LSB at
+   ss_cold), and the middle window runs first on its own so that the check
+   stops there.
+

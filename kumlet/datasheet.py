@@ -147,6 +147,8 @@ def number(value, digits=4):
     """A figure to a few significant digits, rounded as its decimal text reads."""
     if value == 0:
         return "0"
+    if float(value).is_integer() and abs(value) >= 10 ** digits:
+        return str(int(value))       # counts stay whole
     exact = Decimal(repr(float(value)))
     step = Decimal(1).scaleb(exact.adjusted() - digits + 1)
     return format(exact.quantize(step, rounding=ROUND_HALF_UP).normalize(), "f")

@@ -133,6 +133,7 @@ def test_numbers_round_as_their_decimal_text():
     assert number(180.0) == "180"
     assert number(0.0) == "0"
     assert number(0.2711671241050476) == "0.2712"
+    assert number(23838.0) == "23838"
     assert signed(0.225) == "+0.225"
     assert signed(-0.008887) == "-0.008887"
 

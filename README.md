@@ -41,10 +41,10 @@ simulates comparators.
 
 - Memory of a far input. After a cycle at -0.4 V the +7 LSB threshold reads
   1.7 LSB high at tt, 0.7 LSB at ss_cold and 2.3 LSB at ff_hot, and the
-  +4 LSB threshold about 0.3 LSB. The wide side's cascode is sized for half
+  +4 LSB threshold 0.24 to 0.34 LSB. The wide side's cascode is sized for half
   the tail current and starves when that side carries all of it. The
   2015/4096 sine puts nearly every top sample right after a bottom one, so
-  the model's SNDR falls to 22.2 dB at tt and 20.9 dB at ff_hot, below the
+  the model's SNDR falls to 22.3 dB at tt and 21.0 dB at ff_hot, below the
   23.5 dB that the specification sets. Every wide-side cascode that removed
   the memory raised the kick of the far comparators on the shared inputs past
   the kickback_shift row (doc/design_notes.rst).
@@ -87,58 +87,67 @@ of 0.6 LSB around each.
 
 Every row of the specification and the project's own rows, from the
 `signoff run signoff/kumlet.toml` that `.ci/run` made on a clean clone of
-commit 5bcbe58; its verdict is SIGNOFF OPEN. Corners are tt (27 C, 1.8 V),
+commit 2b68255; its verdict is SIGNOFF OPEN. Corners are tt (27 C, 1.8 V),
 ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff,
 105 C, 1.98 V, low). "Schematic" means the schematic of every block with
 comparator 15 from the extraction of its drawn layout (capacitance only);
-"extracted" means a figure that comparator 15 alone gives. Rows in
-signoff/pending are open, each with its reason. The converter's ramp at
-typical is in doc/convert_tt.png, plotted by the last step of `make convert`
-from the same run's conversion at tt.
+"extracted" means a figure that comparator 15 alone gives; "model" means the
+real-number model with parameters from that run's block runs. Rows in
+signoff/pending are open, each with its reason. doc/datasheet.rst has the
+same table with margins, and its curves.
 
 | Row | Limit | Figure, worst (range) | Where | From | Status |
 |---|---|---|---|---|---|
-| dnl | ≤ 0.4 LSB | 0.175 LSB (0.084 to 0.175) | tt sample 3 | schematic | met |
-| inl | ≤ 0.5 LSB | 0.166 LSB (0.087 to 0.166) | ff_hot sample 2 | schematic | met |
+| dnl | ≤ 0.4 LSB | 0.175 LSB (0.109 to 0.175) | tt sample 3 | schematic | met |
+| inl | ≤ 0.5 LSB | 0.183 LSB (0.087 to 0.183) | ff_hot sample 2 | schematic | met |
 | missing_codes | ≤ 0 codes | 0 | all nine samples | schematic | met |
 | threshold_sigma | ≤ 0.35 LSB | 0.271 LSB (0.095 to 0.271), 30 samples a threshold | tt, threshold 6 | schematic | met |
 | trim_span | ≥ 2.8 LSB | 2.813 LSB (2.813 to 2.973) | ss_cold, threshold 7 | schematic; threshold 7 extracted | met |
 | trim_step | ≤ 0.2 LSB | 0.209 LSB (0.191 to 0.209) | ff_hot, threshold 7 | schematic; threshold 7 extracted | open |
-| kickback_shift | ≤ 0.15 LSB | 0.0625 LSB (0.0125 to 0.0625) | tt and ss_cold | extracted | met |
-| decision_time | ≤ 1.6 ns | 1.243 ns; tail Vds - Vdsat +11.4 mV | ss_cold | extracted | met |
-| sndr | ≥ 23.5 dB | not measured | | model, not built | open |
-| sndr_stretch | ≥ 24.5 dB | not measured | | model, not built | stretch |
-| model_agreement | ≤ 0.1 LSB | not measured | | model, not built | open |
-| analog_power | ≤ 4 mW | 3.794 mW | tt | schematic | met |
+| kickback_shift | ≤ 0.15 LSB | 0.0625 LSB (0.0125 to 0.0625) | tt | extracted | met |
+| decision_time | ≤ 1.6 ns | 1.243 ns | ss_cold | extracted | met |
+| sndr | ≥ 23.5 dB | 20.95 dB (20.95 to 25.26) | ff_hot; 22.30 dB at tt | model | open |
+| sndr_stretch | ≥ 24.5 dB | 20.95 dB | ff_hot | model | stretch, missed |
+| model_agreement | ≤ 0.1 LSB | 0.04 LSB (0.02 to 0.04) | tt | model against schematic | met |
+| analog_power | ≤ 4 mW | 3.795 mW | tt | schematic | met |
 | noise_stretch | ≤ 0.03 LSB | 0.0498 LSB (0.0174 to 0.0498), estimated from .noise | ff_hot | extracted | stretch, missed |
 | function_typical | ≤ 1 code | 1 | tt | schematic | met |
 | function_corners | ≤ 0 codes | 0 | tt, ss_cold, ff_hot | schematic | met |
 | bias_startup | ≤ 20 us | 11.3 us (7.1 to 11.3) | ss_cold | schematic | met |
-| bias_loop | ≥ 45 deg | 180 deg: both loops have a gain under one (peaks -4.9 to -5.0 dB and -7.9 to -8.1 dB) and no unity-gain crossing | all three | schematic | met |
-| encoder_bench | ≤ 0 samples | not measured | | logic, not built | open |
-| encoder_bench_length | ≥ 4096 samples | not measured | | logic, not built | open |
-| encoder_reset | ≤ 0 cycles | not measured | | logic, not built | open |
-| encoder_setup_slack | ≥ 0 ns | not measured | | flow, not built | open |
-| encoder_hold_slack | ≥ 0 ns | not measured | | flow, not built | open |
-| encoder_route | ≤ 0 violations | not measured | | flow, not built | open |
-| search_settled (own) | ≤ 2 mV | 1.25 mV (0.80 to 1.25) | ss_cold sample 2 | schematic | met |
-| search_settled_vcas (own) | ≤ 5 mV | 4.81 mV (3.10 to 4.81) | ss_cold sample 3 | schematic | met |
+| bias_loop | ≥ 45 deg | 180 deg: both loops have a gain under one and no unity-gain crossing | all three | schematic | met |
+| encoder_bench | ≤ 0 samples | 0 | | RTL and model in Icarus | met |
+| encoder_bench_length | ≥ 4096 samples | 23838 | | RTL and model in Icarus | met |
+| encoder_reset | ≤ 0 cycles | 0 | | RTL in Icarus | met |
+| encoder_setup_slack | ≥ 0 ns | 0.128 ns | slow (ss, 1.60 V, -40 C) | routed encoder | met |
+| encoder_hold_slack | ≥ 0 ns | 0.339 ns | slow and fast | routed encoder | met |
+| encoder_route | ≤ 0 violations | 0 | | routed encoder | met |
+| search_settled (own) | ≤ 2 mV | 1.27 mV (0.80 to 1.27) | ss_cold sample 2 | schematic | met |
+| search_settled_vcas (own) | ≤ 5 mV | 4.83 mV (2.45 to 4.83) | ss_cold sample 2 | schematic | met |
 | trim_reach (own) | ≤ 0 comparators | 0 | all nine samples | schematic | met |
 | decisions_taken (own) | ≤ 0 windows | 0 | all nine samples | schematic | met |
 | edge_threshold (own, signoff/comparator_edge.toml) | 280 to 420 mV | 355 mV at tt (344 at ss_cold to 368 at ff_hot) | all three | extracted | met |
 
-The linearity testbench also prints each comparator's drift from 27 C to the
-corner, less the terminal line: the largest difference between neighbours is
-0.138 LSB at ss_cold and 0.084 LSB at ff_hot, and the threshold scale lies
-within 0.980 to 1.038. The kickback testbench prints, for comparator 15 with
-1 kohm per side, the moves from the start of evaluation to the decision: the
-pair's common source by -10.1 to -14.8 mV, its drains by -10.9 to -58.9 mV,
-and a differential input kick of -13.5 to -17.6 mV at the decision.
-comparator_edge passes Magic DRC and netgen LVS in `signoff run
-signoff/comparator_edge.toml`, and a planted layout fault (its pair's second
-row mirrored with the side swap) is caught by LVS. The layout is in
-doc/comparator_edge_layout.png. The crossed corners are recorded in
-doc/crossings.rst, and CPU times in doc/cpu_times.rst.
+model_sndr measured, in the same run, comparator 15 reading 1.66 LSB (tt),
+0.69 LSB (ss_cold) and 2.34 LSB (ff_hot) high after a cycle at -0.4 V, and
+comparator 12 0.24 to 0.34 LSB. Its metastability window came out at 9 uV
+(tt), 3 uV (ss_cold) and 135 uV (ff_hot), an extrapolation of the latch's
+regeneration that is known only roughly and stays under 0.003 LSB. The
+linearity testbench also prints, for its first sample at each corner, each
+comparator's drift from 27 C to the corner less the terminal line: the
+largest difference between neighbours is 0.138 LSB at ss_cold and 0.063 LSB at
+ff_hot, and the threshold scale lies within 0.980 to 1.038. The kickback
+testbench prints, for comparator 15 with 1 kohm per side, the moves from the
+start of evaluation to the decision: the pair's common source by -10.2 to
+-15.4 mV, its drains by -10.8 to -56.5 mV, and a differential input kick of
+-13.6 to -17.5 mV at the decision. comparator_edge passes Magic DRC and
+netgen LVS in `signoff run signoff/comparator_edge.toml`, and its planted
+layout fault (its pair's second row mirrored with the side swap) is caught
+by LVS. The other planted faults are caught too: the bias without start-up by
+bias_startup, two trim bits of comparator 8 crossed in the macro netlist by
+model_agreement (a transition outside its window, at least 0.29 LSB from the
+model), and the bubble correction reading the wrong neighbour by
+encoder_bench. The crossed corners are recorded in doc/crossings.rst, and CPU
+times in doc/cpu_times.rst.
 
 ## Tools
 
