@@ -459,6 +459,6 @@ Planted trim fault changed nothing
    signoff counts a row without a figure as not measured rather than as
    caught. A transition outside its window now gives a lower bound, the
    distance from the model's transition to the window's far end (0.29 LSB at
-   ss_cold), and the middle window runs first on its own so that the check
-   stops there.
+   ss_cold), and the middle window runs on a ramp of its own beside the other
+   two, which is stopped when the middle transition leaves its window.
 

@@ -25,4 +25,6 @@ export HOLD_SLACK_MARGIN = 0.1
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(KUMLET_ROOT)/flow/corner_slack.tcl
 
-export NUM_CORES = 1
+# Routing takes two thirds of the flow's time, and the flow runs last in the sign-off run,
+# when most cores have finished their simulations.
+export NUM_CORES = 4
