@@ -13,8 +13,9 @@ Vclk clk_src 0 pulse(0 {vdd} 1.95n 100p 100p 1.9n 4n)
 Rclk clk_src clk 50
 
 * FULL-SCALE SINE AT 2015/4096 OF THE CLOCK, 100 OHM PER SIDE
-Vinp inp_src 0 sin(0.9 0.2 122.98m 0)
-Vinn inn_src 0 sin(0.9 -0.2 122.98m 0)
+* The frequency needs the meg suffix: written with m it was 0.123 Hz, a still input.
+Vinp inp_src 0 sin(0.9 0.2 122.98meg 0)
+Vinn inn_src 0 sin(0.9 -0.2 122.98meg 0)
 Rinp inp_src vinp 100
 Rinn inn_src vinn 100
 
