@@ -4,88 +4,104 @@ CPU times
 Every testbench prints its own CPU seconds (`cpu_s`): the command testbenches
 count their Python driver and every process it starts (ngspice, Icarus,
 OpenROAD), and the decks report what ngspice's `rusage totalcputime` gives. A
-command testbench that fails prints its CPU as well. The figures below are the
-sums of those lines over every run of the CI run of 2b68255, planted-fault
-reruns included, on 8 cores with the runs of each configuration in parallel.
+command testbench that fails prints its CPU as well. The table gives the sums
+of those lines over every run, planted-fault reruns included, of two CI runs on
+8 cores with the runs of each configuration in parallel: 2b68255, whose
+model_check ran its converter ramps one after the other as the last commit
+does, and ef3d4b7, which ran them side by side.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Runs
-     - CPU a run (s)
-     - CPU in all (s)
-   * - linearity (tt, three samples)
-     - 3
-     - 292 to 302
-     - 888
-   * - linearity (ss_cold and ff_hot, three samples each)
-     - 6
-     - 331 to 478
-     - 2320
+     - CPU in all, 2b68255 (s)
+     - CPU in all, ef3d4b7 (s)
+   * - linearity (nine samples)
+     - 9
+     - 3208
+     - 3746
    * - model_sndr
      - 3
-     - 503 to 537
      - 1563
+     - 2090
    * - model_check
      - 2
-     - 639 to 697
      - 1336
+     - 1810
    * - conversion
      - 3
-     - 357 to 387
      - 1103
+     - 1694
    * - offset (thresholds 0 to 7, 30 samples each)
      - 240
-     - 2.1 to 7.3
      - 870
+     - 1103
    * - trim
      - 6
-     - 45 to 118
      - 492
+     - 509
    * - kickback
      - 3
-     - 112 to 137
      - 369
+     - 365
    * - decision
      - 1
      - 216
-     - 216
+     - 222
    * - encoder_flow
      - 1
      - 212
-     - 212
+     - 273
    * - power
      - 1
      - 132
-     - 132
-   * - edge_threshold (comparator_edge alone)
-     - 3
-     - 7 to 8
-     - 23
-   * - encoder_bench, encoder_reset
-     - 2
-     - 0.3 to 10
-     - 10
-   * - startup, bias_loop, noise
-     - 9
-     - under 2
-     - 10
+     - 236
+   * - edge_threshold, encoder_bench, encoder_reset, startup, bias_loop, noise
+     - 14
+     - 43
+     - 51
    * - planted faults: model_check (trim bits crossed), encoder_bench, startup
      - 6
-     - 0.8 to 301
      - 565
+     - 1375
    * - all
      - 289
-     -
      - 10109 (168.5 CPU-minutes)
+     - 13473 (224.5 CPU-minutes)
 
 The budget is 200 CPU-minutes, so that a 2-core machine finishes inside CI's
-120 minutes. The whole `.ci/run` took 1733 s (28.9 minutes) on 8 cores,
-against 30 minutes. In an earlier CI run of nearly the same testbenches
-(f673bd2) other simulations shared the machine, and there the same sums came
-to about 178 CPU-minutes before the fault reruns and the run took
-41.6 minutes, so both margins depend on the load.
+120 minutes, and 30 minutes for the whole `.ci/run` on 8 cores. The CI runs
+of this work took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - model_check's ramps
+     - .ci/run
+     - CPU in all
+   * - 2b68255
+     - one after the other
+     - 1733 s (28.9 minutes)
+     - 168.5 CPU-minutes
+   * - 6faa08b
+     - one after the other
+     - 1892 s (31.5 minutes)
+     - 186.5 CPU-minutes
+   * - ef3d4b7
+     - side by side, the second stopped when the first fails
+     - 2124 s (35.4 minutes)
+     - 224.5 CPU-minutes
+
+The same testbenches vary by 10 to 20% from run to run, and the slower runs
+miss the 30 minutes. Running the ramps side by side cut model_check's wall
+time but burned the stopped ramp's CPU in the two fault reruns (1361 s against
+553 s), and ef3d4b7 also measured power on a moving sine (236 s against 132 s
+on a still input), so the last commit runs the ramps one after the other
+again. It was not run in CI as a whole. Its testbenches are those of 6faa08b
+with the power testbench of ef3d4b7 and the flow on four threads, so we expect
+it near 186 CPU-minutes and 31 minutes, over the 30-minute budget.
 
 How the time is held:
 
@@ -99,8 +115,9 @@ How the time is held:
   alone.
 - The whole converter with the encoder in d_cosim costs about twice an array
   cycle (4.5 s), a third of it in the co-simulated encoder and its bridges.
-  model_check therefore runs its middle window on its own first and stops
-  there when a transition leaves its window, which is what the planted
+  model_check runs its middle window first on a ramp of its own and stops
+  there when the transition leaves its window, which is what the planted
   trim-bit fault does (250 to 300 s against 640 to 700 s).
+- The encoder's flow routes on four threads, which halved its routing time.
 - The planted faults rerun their rows at every corner where the rows apply,
   and their CPU is in the table.

@@ -459,6 +459,15 @@ Planted trim fault changed nothing
    signoff counts a row without a figure as not measured rather than as
    caught. A transition outside its window now gives a lower bound, the
    distance from the model's transition to the window's far end (0.29 LSB at
-   ss_cold), and the middle window runs on a ramp of its own beside the other
-   two, which is stopped when the middle transition leaves its window.
+   ss_cold), and the middle window runs first on a ramp of its own, so that
+   the check stops there. Running the other two windows beside it and
+   stopping them instead cut the wall time of a run but burned their CPU in
+   the fault reruns (1361 s against 553 to 663 s in CI), so the ramps run one
+   after the other.
+
+Power testbench on a still input
+   The power testbench gave its sine's frequency as 122.98m, which SPICE
+   reads as 0.123 Hz, so analog_power was measured with the input held near
+   mid-scale. A run of the converter on that deck, read code by code, showed
+   the input standing still. The frequency is now 122.98meg.
 

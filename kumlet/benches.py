@@ -732,39 +732,22 @@ def converter_deck(header, netlist, codes, levels, vdd, stop, data):
     return "\n".join(lines) + "\n"
 
 
-class ConverterRamp:
-    """One ngspice run of the whole converter on a list of input levels, started in the background."""
-
-    def __init__(self, codes, levels, vdd, name):
-        header, netlist, folder = signoff_environment()
-        self.levels = levels
-        self.name = name
-        stop = edge(len(levels) + RAMP_LATENCY) + 2e-9
-        deck = folder / f"{name}.sp"
-        self.data = folder / f"{name}.txt"
-        deck.write_text(converter_deck(header, netlist, codes, levels, vdd, stop, self.data.name))
-        self.data.unlink(missing_ok=True)
-        self.log = open(folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
-                                        stdout=self.log, stderr=subprocess.STDOUT)
-
-    def codes(self):
-        """The code of every level, once the run has ended."""
-        returncode = self.process.wait()
-        self.log.close()
-        if returncode != 0 or not self.data.is_file():
-            raise SpiceError(f"converter ramp failed (exit {returncode}); see {self.name}.log")
-        inputs, ramp_codes = converter_ramp(read_columns(self.data, 7), 0, len(self.levels))
-        worst = max(abs(value - level) for value, level in zip(inputs, self.levels))
-        if worst > 1e-5:
-            raise SpiceError(f"converter input off its level by {worst * 1e3:.3f} mV at a sampling instant")
-        return ramp_codes
-
-    def stop(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-        self.log.close()
+def transistor_ramp(codes, levels, vdd, name):
+    header, netlist, folder = signoff_environment()
+    stop = edge(len(levels) + RAMP_LATENCY) + 2e-9
+    deck = folder / f"{name}.sp"
+    data = folder / f"{name}.txt"
+    deck.write_text(converter_deck(header, netlist, codes, levels, vdd, stop, data.name))
+    data.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not data.is_file():
+        raise SpiceError(f"converter ramp failed (exit {result.returncode}); see {name}.log")
+    inputs, ramp_codes = converter_ramp(read_columns(data, 7), 0, len(levels))
+    worst = max(abs(value - level) for value, level in zip(inputs, levels))
+    if worst > 1e-5:
+        raise SpiceError(f"converter input off its level by {worst * 1e3:.3f} mV at a sampling instant")
+    return ramp_codes
 
 
 def transition_error(window, model_codes, transistor_codes, code):
@@ -796,34 +779,27 @@ def model_check():
     # here holds the three thresholds alone.
     real_model.write_parameters(folder / real_model.PARAMETERS, blocks["thresholds"], 0.0, 0.0, 0.0, MODEL_SEED)
 
-    # Both ramps run at once, the middle transition on its own. When its transition lies
-    # outside its window the other ramp is stopped, because the figure already fails.
+    # The middle transition runs first, on its own, and a transition outside its window
+    # ends the check there, because the figure already fails.
     errors = []
     ramp_cycles = 0
-    ramps = []
-    try:
-        for part, group in enumerate(RAMP_GROUPS, 1):
-            levels, spans = ramp_levels([blocks["thresholds"][code - 1] for code in group])
-            ramps.append((group, spans, ConverterRamp(blocks["codes"], levels, vdd, f"ramp_{part}")))
-        for group, spans, ramp in ramps:
-            model_codes = real_model.run(folder, ramp.levels)
-            transistor_codes = ramp.codes()
-            ramp_cycles += len(ramp.levels)
-            for code, (start, end) in zip(group, spans):
-                modelled, measured, error = transition_error(ramp.levels[start:end], model_codes[start:end],
-                                                             transistor_codes[start:end], code)
-                figure(f"transition_model_mv_{code}", modelled * 1e3)
-                if measured is None:
-                    note(f"the transistor transition of code {code} lies outside its window, so its "
-                         f"difference from the model is at least {error / LSB:.3f} LSB")
-                else:
-                    figure(f"transition_transistor_mv_{code}", measured * 1e3)
-                errors.append((measured is None, error))
-            if any(outside for outside, _ in errors):
-                break
-    finally:
-        for _, _, ramp in ramps:
-            ramp.stop()
+    for part, group in enumerate(RAMP_GROUPS, 1):
+        levels, spans = ramp_levels([blocks["thresholds"][code - 1] for code in group])
+        model_codes = real_model.run(folder, levels)
+        transistor_codes = transistor_ramp(blocks["codes"], levels, vdd, f"ramp_{part}")
+        ramp_cycles += len(levels)
+        for code, (start, end) in zip(group, spans):
+            modelled, measured, error = transition_error(levels[start:end], model_codes[start:end],
+                                                         transistor_codes[start:end], code)
+            figure(f"transition_model_mv_{code}", modelled * 1e3)
+            if measured is None:
+                note(f"the transistor transition of code {code} lies outside its window, so its "
+                     f"difference from the model is at least {error / LSB:.3f} LSB")
+            else:
+                figure(f"transition_transistor_mv_{code}", measured * 1e3)
+            errors.append((measured is None, error))
+        if any(outside for outside, _ in errors):
+            break
     figure("ramp_cycles", ramp_cycles)
     figure("cpu_s_per_cycle", cpu_seconds() / (cycles + ramp_cycles))
     figure("cpu_s", cpu_seconds())

@@ -87,7 +87,10 @@ of 0.6 LSB around each.
 
 Every row of the specification and the project's own rows, from the
 `signoff run signoff/kumlet.toml` that `.ci/run` made on a clean clone of
-commit 2b68255; its verdict is SIGNOFF OPEN. Corners are tt (27 C, 1.8 V),
+commit ef3d4b7; its verdict is SIGNOFF OPEN. The commit after it runs
+model_check's two converter ramps one after the other again, as they ran in
+the CI runs of 2b68255 and 6faa08b (same figures), and was not run in CI as a
+whole (doc/cpu_times.rst). Corners are tt (27 C, 1.8 V),
 ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff,
 105 C, 1.98 V, low). "Schematic" means the schematic of every block with
 comparator 15 from the extraction of its drawn layout (capacitance only);
@@ -109,7 +112,7 @@ same table with margins, and its curves.
 | sndr | ≥ 23.5 dB | 20.95 dB (20.95 to 25.26) | ff_hot; 22.30 dB at tt | model | open |
 | sndr_stretch | ≥ 24.5 dB | 20.95 dB | ff_hot | model | stretch, missed |
 | model_agreement | ≤ 0.1 LSB | 0.04 LSB (0.02 to 0.04) | tt | model against schematic | met |
-| analog_power | ≤ 4 mW | 3.795 mW | tt | schematic | met |
+| analog_power | ≤ 4 mW | 3.857 mW on the 2015/4096 sine | tt | schematic | met |
 | noise_stretch | ≤ 0.03 LSB | 0.0498 LSB (0.0174 to 0.0498), estimated from .noise | ff_hot | extracted | stretch, missed |
 | function_typical | ≤ 1 code | 1 | tt | schematic | met |
 | function_corners | ≤ 0 codes | 0 | tt, ss_cold, ff_hot | schematic | met |
