@@ -243,6 +243,15 @@ Far inputs starve the cascode (open)
      0.29 LSB at ss_cold, and the trim at threshold 7 stepped by 0.23 LSB
      and at threshold 6 spanned only 2.59 LSB (trim testbench, schematic).
 
+   The whole transistor converter does worse on the sine itself than the
+   model. One run of the power deck with its frequency fixed (tt, untrimmed,
+   outside CI, ten samples near the peaks) gave codes 12 and 3 at +398 mV and
+   -396 mV, where the ideal quantizer gives 15 and 0, and codes 10 and 6 at
+   +350 mV and -340 mV. The input keeps moving through precharge and
+   evaluation, and the memory of a full-scale step 1.2 ns before the edge,
+   which model_sndr measures, understates what it leaves, so the model's
+   22.3 dB at tt is optimistic. This has not been analysed further.
+
    A comparator on its own showed no shift between 50 ohm and 1 kohm with
    either cascode, so the shift is the kick of the far comparators on the
    shared inputs. kickback_shift and the trim rows are rows of the

@@ -47,7 +47,10 @@ simulates comparators.
   the model's SNDR falls to 22.3 dB at tt and 21.0 dB at ff_hot, below the
   23.5 dB that the specification sets. Every wide-side cascode that removed
   the memory raised the kick of the far comparators on the shared inputs past
-  the kickback_shift row (doc/design_notes.rst).
+  the kickback_shift row (doc/design_notes.rst). The transistor converter on
+  the sine itself does worse still: one untrimmed run at tt gave codes 12 and
+  3 at the peaks, where the ideal quantizer gives 15 and 0, so the model's
+  SNDR is optimistic.
 - The hot corners are the slowest. The bias holds the overdrive, so the tail
   current at 105 C is about half of that at -40 C. A 2 mV decision takes
   1.95 ns at ff_hot and up to 2.39 ns at the crossed corners with 105 C,
