@@ -480,3 +480,11 @@ Power testbench on a still input
    mid-scale. A run of the converter on that deck, read code by code, showed
    the input standing still. The frequency is now 122.98meg.
 
+Schematic runs took the drawn comparator for an extraction
+   The testbenches tell the extracted comparator_edge from its schematic by
+   an instance of comparator_core at the end of a line. The sign-off command
+   joins continuation lines, so with parameters on the instance line the
+   schematic looked flat and the kickback testbench probed nodes that did not
+   exist. The check now accepts parameters after the subcircuit name, and a
+   unit test holds a joined line.
+
