@@ -203,9 +203,11 @@ Testbench loads left at the old sizes
 
 Far inputs starve the cascode (open)
    After a cycle at the far end of the range the outer thresholds lie well
-   off their static values. model_sndr measures it at tt: after a cycle at
-   -0.4 V, comparator 15 reads 1.66 to 1.69 LSB high and comparator 12 reads
-   0.29 LSB high. The cascodes are sized for half the tail current, and with
+   off their static values. With the input stepped 1.2 ns before the edge,
+   model_sndr measured at tt that after a cycle at -0.4 V comparator 15 reads
+   1.66 to 1.69 LSB high and comparator 12 0.29 LSB high; with the input
+   moving along the path of a sine at half the clock rate (below), 0.71 and
+   0.31 LSB. The cascodes are sized for half the tail current, and with
    the input far from the threshold one side carries all of it. That
    cascode's source falls to about 0.3 V, the wide input device goes into
    triode and the common source sinks to 0.2 V. When the input steps back,
@@ -215,8 +217,9 @@ Far inputs starve the cascode (open)
    nothing.
 
    The 2015/4096 sine puts nearly every top sample right after a bottom one,
-   so this memory costs the model's SNDR 3.0 dB at tt (22.3 dB against 25.3 dB
-   for the same thresholds without memory, model_sndr). A wide-side cascode
+   so with the stepped memory the model's SNDR was 22.3 dB at tt (25.3 dB
+   for the same thresholds without memory, model_sndr in the CI run of
+   ef3d4b7). A wide-side cascode
    for the whole tail current removes the memory, but every configuration
    tried moved kickback_shift or the trim rows out of their limits. The
    kickback testbench ran on the schematic array for each, with
@@ -242,15 +245,6 @@ Far inputs starve the cascode (open)
    - On comparators 1 to 3 and 13 to 15, each pair bisected again:
      0.29 LSB at ss_cold, and the trim at threshold 7 stepped by 0.23 LSB
      and at threshold 6 spanned only 2.59 LSB (trim testbench, schematic).
-
-   The whole transistor converter does worse on the sine itself than the
-   model. One run of the power deck with its frequency fixed (tt, untrimmed,
-   outside CI, ten samples near the peaks) gave codes 12 and 3 at +398 mV and
-   -396 mV, where the ideal quantizer gives 15 and 0, and codes 10 and 6 at
-   +350 mV and -340 mV. The input keeps moving through precharge and
-   evaluation, and the memory of a full-scale step 1.2 ns before the edge,
-   which model_sndr measures, understates what it leaves, so the model's
-   22.3 dB at tt is optimistic. This has not been analysed further.
 
    A comparator on its own showed no shift between 50 ohm and 1 kohm with
    either cascode, so the shift is the kick of the far comparators on the
@@ -488,3 +482,48 @@ Schematic runs took the drawn comparator for an extraction
    exist. The check now accepts parameters after the subcircuit name, and a
    unit test holds a joined line.
 
+The model's memory came from an input step that no sine makes (fixed)
+   model_sndr measured the kickback memory with the input stepped 100 ps
+   wide, 1.2 ns before the edge, after a cycle held at the end of the range.
+   An input held below Nyquist cannot step: the fastest it can move between
+   two samples is half a cosine from one clock edge to the next, and that is
+   nearly the path of the 2015/4096 sine between consecutive samples. Along
+   that path comparator 15 at tt reads 0.71 LSB high after -0.4 V, where the
+   step gave 1.66 LSB (mem probe on the array, no mismatch, every trim at
+   mid-code: 0.71, 0.39, 0.21 and 0.29 LSB for comparators 15, 14, 13 and
+   12, against 1.66, 0.81, 0.41 and 0.29 LSB after the step). On the whole
+   transistor array with the sine held 1.2 ns before each edge (stepped),
+   comparator 15 missed every top sample from 362 mV to 394 mV; on the sine
+   itself it took those above about 388 mV. The memory testbench now moves
+   the input along that path (`band_limited` in kumlet/array.py), and the
+   model's SNDR is 24.50 dB at tt, 25.80 dB at ss_cold and 23.75 dB at
+   ff_hot (signoff sim of model_sndr on the schematic, before the CI run that
+   the README names).
+
+The sine's path between samples moves the thresholds (open)
+   The earlier record that the converter gave codes 12 and 3 at the sine's
+   peaks came from the power deck, whose sine starts with the clock while
+   the bias lines settle for about 130 ns. Read again at tt, two clock edges
+   after each sample as the conversion testbench reads its codes, that deck
+   gives 14 and 1 at +397 mV and -394 mV, so the record is withdrawn; how it
+   was misread was not traced. What the array on the sine does show after
+   20 warm-up cycles (tt, no mismatch, every trim at mid-code, 256 samples,
+   one run outside CI):
+   a sine fit of its codes gives 22.1 dB, where the model with the same
+   thresholds and the path memory above gives 24.2 dB, the model with the
+   stepped memory 23.8 dB, and the ideal quantizer with those thresholds
+   25.9 dB. 69 of the 256 codes of the model differ from the transistors', by
+   one code each, most of them where the sine crosses a threshold at its full
+   slope of about 300 mV/ns. Bisected on the sine's own path through the
+   edge, comparators 7 to 10 read 0.31 to 0.44 LSB low on a rising crossing
+   and 0.36 to 0.56 LSB high on a falling one, and comparator 12 0.31 and
+   0.56 LSB high. Part of this is a delay of 55 to 100 ps from the clock
+   edge to the effective sampling instant, which for a common delay only
+   shifts the sine's phase; the rest differs from comparator to comparator
+   and with the direction of the input. The sine swings through nearly full
+   scale between every two samples, so each comparator has just seen the far
+   end of the range in precharge, and the model's memory term, a function of
+   the previous sample alone, does not hold that. The specification judges
+   SNDR on the model, which meets it; signoff/pending keeps the transistor
+   figure as an open item. The cause in the circuit is the far-input memory
+   above.

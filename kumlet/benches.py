@@ -455,11 +455,12 @@ WINDOW_STEPS = 4
 MODEL_SEED = 1
 MEMORY_MEASURED = (11, 14)     # comparators 12 and 15, four and seven LSB from mid-scale
 MID_SCALE = (7, 8, 9)
-RAMP_GROUPS = ((8,), (7, 9))
 RAMP_STEP = 0.02 * LSB
 RAMP_HALF_WIDTH = 0.3 * LSB
 RAMP_WARM_CYCLES = 8         # 2 mV of vbias moves the +7 LSB threshold by 0.027 LSB, a +1 LSB one by a seventh of it
 RAMP_LATENCY = 2
+RAMP_READ_DELAY = 1e-9       # dout read 1 ns after the clk edge, as the conversion testbench reads it
+RAMP_POLL_S = 2              # how often the side-by-side ramps are looked at; no run is limited in time
 
 
 def partial(probe, comparators):
@@ -541,11 +542,19 @@ def metastable_window(core, codes, level, vdd):
 
 
 def memory_shifts(core, codes, thresholds):
-    """Shift of each measured comparator's threshold after a cycle at the low and at the high end of the range."""
+    """Shift of each measured comparator's threshold after a cycle at the low and at the high end of the range.
+
+    The input moves from the end of the range to the level under test along the path of
+    a sine at half the clock frequency, as the 2015/4096 sine does between consecutive
+    samples. A step 1.2 ns before the edge, which no input held below Nyquist can make,
+    left comparator 15 at tt 1.66 LSB high where this path leaves 0.71 LSB, and the
+    whole transistor array on that sine reads its peaks as the path does.
+    """
     levels = [thresholds[index] for index in MEMORY_MEASURED]
     shifts = {}
     for end in (-FULL_SCALE, FULL_SCALE):
-        probe = select(core.probe, MEMORY_MEASURED, before=lambda number, v, previous=end: previous)
+        probe = select(core.probe, MEMORY_MEASURED, before=lambda number, v, previous=end: previous,
+                       band_limited=True)
         shifted = bisect(probe, codes, levels, CORNER_HALF_WIDTH, RESOLUTION, WIDEN)
         shifts[end] = [after - level for after, level in zip(shifted, levels)]
     return {index: (shifts[-FULL_SCALE][number], shifts[FULL_SCALE][number])
@@ -668,21 +677,56 @@ def model_sndr():
 
 # MODEL AGAINST TRANSISTORS
 
-def ramp_levels(centres):
-    """Input of every cycle: a warm-up, then for each centre a lead-in sample and a rising window."""
+def ramp_levels(centre):
+    """Input of every cycle of one window's ramp, its two bracket samples and the window.
+
+    After the warm-up the window's two ends are converted once each, so that a
+    transition outside the window shows before the ramp runs; a lead-in sample then
+    puts the input one step below the window, which rises in RAMP_STEP steps.
+    """
     count = round(2 * RAMP_HALF_WIDTH / RAMP_STEP) + 1
-    windows = [[centre - RAMP_HALF_WIDTH + step * RAMP_STEP for step in range(count)] for centre in centres]
-    levels = [windows[0][0] - RAMP_STEP] * RAMP_WARM_CYCLES
-    starts = []
-    for window in windows:
-        levels.append(window[0] - RAMP_STEP)
-        starts.append(len(levels))
-        levels += window
-    return levels, [(start, start + count) for start in starts]
+    window = [centre - RAMP_HALF_WIDTH + step * RAMP_STEP for step in range(count)]
+    lead = window[0] - RAMP_STEP
+    levels = [lead] * RAMP_WARM_CYCLES + [window[0], window[-1], lead]
+    bracket = (RAMP_WARM_CYCLES, RAMP_WARM_CYCLES + 1)
+    start = len(levels)
+    levels += window
+    return levels, bracket, (start, start + count)
 
 
-def converter_deck(header, netlist, codes, levels, vdd, stop, data):
-    """Whole converter, encoder in d_cosim, with fixed trim codes and one input level a cycle."""
+def bracket_control(bracket, code, data_vectors):
+    """Control lines that read the two bracket codes and go on only if they straddle the transition.
+
+    The stop at the bracket is the first breakpoint of the run, so `delete 1` removes it
+    and leaves the saves. Outside, the run writes what it has and ends there.
+    """
+    low, high = bracket
+    lines = []
+    for name, sample in (("low", low), ("high", high)):
+        read = edge(sample + RAMP_LATENCY) + RAMP_READ_DELAY
+        for bit in range(4):
+            lines.append(f"meas tran {name}{bit} find v(dout{bit}) at={read:.6e}")
+        lines.append(f"meas tran {name}_vddd find v(vddd) at={read:.6e}")
+        lines.append(f"let code_{name} = " + " + ".join(
+            f"{1 << bit} * ({name}{bit} gt {name}_vddd / 2)" for bit in range(4)))
+        lines.append(f'echo "bracket_{name}_code = $&code_{name}"')
+    lines += [
+        f"if (code_low lt {code}) and (code_high ge {code})",
+        "delete 1",
+        "resume",
+        "else",
+        'echo "bracket = outside"',
+        "end",
+    ]
+    return lines
+
+
+def converter_deck(header, netlist, codes, levels, vdd, stop, data, check=None):
+    """Whole converter, encoder in d_cosim, with fixed trim codes and one input level a cycle.
+
+    With check = (bracket, code), the run stops after the bracket samples' codes are out
+    and goes on to the end only if the code's transition lies between them.
+    """
     points = {1: [(0.0, levels[0])], -1: [(0.0, levels[0])]}
     for cycle, (previous, level) in enumerate(zip(levels, levels[1:]), 1):
         start = edge(cycle) - 1.2e-9
@@ -716,14 +760,19 @@ def converter_deck(header, netlist, codes, levels, vdd, stop, data):
         for bit, level in enumerate(trim_bits(codes[k - 1])):
             lines.append(f"Vtrim{k}_{bit} trim{k}_{bit} 0 {vdd * level:g}")
     lines += [f"Cd{bit} dout{bit} 0 5f" for bit in range(4)]
+    lines += [OPTIONS, ".control", "set num_threads=1"]
+    if check is not None:
+        bracket, _ = check
+        lines.append(f"stop when time > {edge(bracket[1] + RAMP_LATENCY) + RAMP_READ_DELAY + 0.5e-9:.6e}")
     lines += [
-        OPTIONS,
-        ".control",
-        "set num_threads=1",
         "save clk inp_src inn_src dout0 dout1 dout2 dout3 vddd",
         f"cd {PROJECT}",
         f"tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}",
         "cd $inputdir",
+    ]
+    if check is not None:
+        lines += bracket_control(*check, data)
+    lines += [
         "let vin = v(inp_src) - v(inn_src)",
         f"wrdata {data} clk vin dout0 dout1 dout2 dout3 vddd",
         ".endc",
@@ -732,22 +781,49 @@ def converter_deck(header, netlist, codes, levels, vdd, stop, data):
     return "\n".join(lines) + "\n"
 
 
-def transistor_ramp(codes, levels, vdd, name):
-    header, netlist, folder = signoff_environment()
-    stop = edge(len(levels) + RAMP_LATENCY) + 2e-9
-    deck = folder / f"{name}.sp"
-    data = folder / f"{name}.txt"
-    deck.write_text(converter_deck(header, netlist, codes, levels, vdd, stop, data.name))
-    data.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not data.is_file():
-        raise SpiceError(f"converter ramp failed (exit {result.returncode}); see {name}.log")
-    inputs, ramp_codes = converter_ramp(read_columns(data, 7), 0, len(levels))
-    worst = max(abs(value - level) for value, level in zip(inputs, levels))
-    if worst > 1e-5:
-        raise SpiceError(f"converter input off its level by {worst * 1e3:.3f} mV at a sampling instant")
-    return ramp_codes
+class TransistorRamp:
+    """One window's ramp on the whole transistor converter, run as its own ngspice process."""
+
+    def __init__(self, codes, levels, bracket, code, vdd, name):
+        header, netlist, self.folder = signoff_environment()
+        self.levels, self.bracket, self.code, self.name = levels, bracket, code, name
+        stop = edge(len(levels) + RAMP_LATENCY) + 2e-9
+        deck = self.folder / f"{name}.sp"
+        self.data = self.folder / f"{name}.txt"
+        deck.write_text(converter_deck(header, netlist, codes, levels, vdd, stop, self.data.name,
+                                       check=(bracket, code)))
+        self.data.unlink(missing_ok=True)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+        self.stopped = False
+
+    def done(self):
+        return self.process.poll() is not None
+
+    def stop(self):
+        """End a ramp that can no longer change the figure."""
+        if not self.done():
+            self.process.terminate()
+            self.stopped = True
+        self.process.wait()
+        self.log.close()
+
+    def outside(self):
+        return "bracket = outside" in (self.folder / f"{self.name}.log").read_text()
+
+    def result(self):
+        """Codes of the whole ramp, or of the samples up to the bracket when the run ended there."""
+        self.process.wait()
+        self.log.close()
+        if self.process.returncode != 0 or not self.data.is_file():
+            raise SpiceError(f"converter ramp failed (exit {self.process.returncode}); see {self.name}.log")
+        count = self.bracket[1] + 1 if self.outside() else len(self.levels)
+        inputs, ramp_codes = converter_ramp(read_columns(self.data, 7), 0, count)
+        worst = max(abs(value - level) for value, level in zip(inputs, self.levels))
+        if worst > 1e-5:
+            raise SpiceError(f"converter input off its level by {worst * 1e3:.3f} mV at a sampling instant")
+        return ramp_codes
 
 
 def transition_error(window, model_codes, transistor_codes, code):
@@ -755,7 +831,7 @@ def transition_error(window, model_codes, transistor_codes, code):
 
     A transistor transition outside the window leaves the transistor level unknown, and the
     difference is then a lower bound: the distance from the model's level to the window's
-    far end.
+    far end. The transistor codes may be those of the window's two ends alone.
     """
     modelled = transition_level(window, model_codes, code)
     below = sum(1 for value in transistor_codes if value < code)
@@ -763,6 +839,8 @@ def transition_error(window, model_codes, transistor_codes, code):
         return modelled, None, window[-1] - modelled
     if below == 0:
         return modelled, None, modelled - window[0]
+    if len(transistor_codes) != len(window):
+        raise ValueError("the two ends of the window straddle the transition, so the whole ramp is needed")
     measured = transition_level(window, transistor_codes, code)
     return modelled, measured, abs(modelled - measured)
 
@@ -779,31 +857,51 @@ def model_check():
     # here holds the three thresholds alone.
     real_model.write_parameters(folder / real_model.PARAMETERS, blocks["thresholds"], 0.0, 0.0, 0.0, MODEL_SEED)
 
-    # The middle transition runs first, on its own, and a transition outside its window
-    # ends the check there, because the figure already fails.
+    # The three windows run side by side, each as its own ngspice process. Each first
+    # converts its two ends; a transition outside its window ends that run there, and
+    # the other runs are stopped, because the figure already fails.
+    ramps, windows = [], []
+    for code in MID_SCALE:
+        levels, bracket, (start, end) = ramp_levels(blocks["thresholds"][code - 1])
+        ramps.append(TransistorRamp(blocks["codes"], levels, bracket, code, vdd, f"ramp_{code}"))
+        windows.append((levels, bracket, start, end, real_model.run(folder, levels)))
+    try:
+        while not all(ramp.done() for ramp in ramps):
+            if any(ramp.done() and ramp.outside() for ramp in ramps):
+                break
+            time.sleep(RAMP_POLL_S)
+    finally:
+        failed = any(ramp.done() and ramp.outside() for ramp in ramps)
+        for ramp in ramps:
+            if failed or not ramp.done():
+                ramp.stop()
     errors = []
     ramp_cycles = 0
-    for part, group in enumerate(RAMP_GROUPS, 1):
-        levels, spans = ramp_levels([blocks["thresholds"][code - 1] for code in group])
-        model_codes = real_model.run(folder, levels)
-        transistor_codes = transistor_ramp(blocks["codes"], levels, vdd, f"ramp_{part}")
-        ramp_cycles += len(levels)
-        for code, (start, end) in zip(group, spans):
-            modelled, measured, error = transition_error(levels[start:end], model_codes[start:end],
-                                                         transistor_codes[start:end], code)
-            figure(f"transition_model_mv_{code}", modelled * 1e3)
-            if measured is None:
-                note(f"the transistor transition of code {code} lies outside its window, so its "
-                     f"difference from the model is at least {error / LSB:.3f} LSB")
-            else:
-                figure(f"transition_transistor_mv_{code}", measured * 1e3)
-            errors.append((measured is None, error))
-        if any(outside for outside, _ in errors):
-            break
+    for code, ramp, (levels, bracket, start, end, model_codes) in zip(MID_SCALE, ramps, windows):
+        if ramp.stopped:
+            note(f"the ramp of code {code} was stopped once another transition fell outside its window")
+            continue
+        transistor_codes = ramp.result()
+        if ramp.outside():
+            ramp_cycles += bracket[1] + 1 + RAMP_LATENCY
+            codes = [transistor_codes[index] for index in bracket]
+        else:
+            ramp_cycles += len(levels) + RAMP_LATENCY
+            codes = transistor_codes[start:end]
+        modelled, measured, error = transition_error(levels[start:end], model_codes[start:end], codes, code)
+        figure(f"transition_model_mv_{code}", modelled * 1e3)
+        if measured is None:
+            note(f"the transistor transition of code {code} lies outside its window, so its "
+                 f"difference from the model is at least {error / LSB:.3f} LSB")
+        else:
+            figure(f"transition_transistor_mv_{code}", measured * 1e3)
+        errors.append(error)
+    if not errors:
+        raise SpiceError("no ramp finished")
     figure("ramp_cycles", ramp_cycles)
     figure("cpu_s_per_cycle", cpu_seconds() / (cycles + ramp_cycles))
     figure("cpu_s", cpu_seconds())
-    figure("transition_error_lsb", max(error for _, error in errors) / LSB)
+    figure("transition_error_lsb", max(errors) / LSB)
 
 
 BENCHES = {

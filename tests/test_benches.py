@@ -437,15 +437,28 @@ def test_memory_of_every_comparator_from_two_measured():
     assert low[3] == pytest.approx(-0.005) and high[3] == pytest.approx(-0.030)
 
 
-def test_ramp_windows_around_each_centre():
-    levels, spans = benches.ramp_levels([-0.05, 0.0])
+def test_ramp_window_after_its_two_ends():
+    levels, bracket, (start, end) = benches.ramp_levels(-0.05)
     step = benches.RAMP_STEP
-    assert len(spans) == 2 and all(end - start == 31 for start, end in spans)
-    for (start, end), centre in zip(spans, (-0.05, 0.0)):
-        window = levels[start:end]
-        assert window[0] == pytest.approx(centre - 0.015) and window[-1] == pytest.approx(centre + 0.015)
-        assert levels[start - 1] == pytest.approx(window[0] - step)
-    assert levels[:benches.RAMP_WARM_CYCLES] == [levels[benches.RAMP_WARM_CYCLES]] * benches.RAMP_WARM_CYCLES
+    assert end - start == 31 and end == len(levels)
+    window = levels[start:end]
+    assert window[0] == pytest.approx(-0.05 - 0.015) and window[-1] == pytest.approx(-0.05 + 0.015)
+    assert all(b - a == pytest.approx(step) for a, b in zip(window, window[1:]))
+    assert [levels[index] for index in bracket] == [window[0], window[-1]]
+    assert bracket[0] == benches.RAMP_WARM_CYCLES and bracket[1] == bracket[0] + 1
+    assert levels[start - 1] == pytest.approx(window[0] - step)
+    assert levels[:benches.RAMP_WARM_CYCLES] == [window[0] - step] * benches.RAMP_WARM_CYCLES
+
+
+def test_bracket_control_reads_both_ends_and_goes_on_only_across_the_transition():
+    lines = benches.bracket_control((8, 9), 7, "ramp.txt")
+    reads = [line for line in lines if line.startswith("meas tran low0") or line.startswith("meas tran high0")]
+    assert reads[0].endswith(f"at={benches.edge(10) + 1e-9:.6e}")     # sample 8 read two edges later
+    assert reads[1].endswith(f"at={benches.edge(11) + 1e-9:.6e}")
+    assert "if (code_low lt 7) and (code_high ge 7)" in lines
+    weights = [line for line in lines if line.startswith("let code_low")][0]
+    assert "8 * (low3 gt low_vddd / 2)" in weights and "1 * (low0 gt low_vddd / 2)" in weights
+    assert lines.index("resume") < lines.index("else") < lines.index('echo "bracket = outside"')
 
 
 def test_drift_record_on_the_first_sample_only(monkeypatch):
@@ -474,3 +487,14 @@ def test_transition_error_in_the_window_and_beyond_it():
     assert measured is None and error == pytest.approx(0.0045)
     with pytest.raises(ValueError):
         benches.transition_error(window, [7] * 11, inside, 8)
+
+
+def test_transition_error_from_the_window_ends_alone():
+    window = [0.001 * index for index in range(11)]
+    model = [7] * 5 + [8] * 6              # model's transition at 4.5 mV
+    modelled, measured, error = benches.transition_error(window, model, [7, 7], 8)
+    assert measured is None and error == pytest.approx(0.0055)
+    modelled, measured, error = benches.transition_error(window, model, [8, 9], 8)
+    assert measured is None and error == pytest.approx(0.0045)
+    with pytest.raises(ValueError):       # ends across the transition need the whole ramp
+        benches.transition_error(window, model, [7, 8], 8)
