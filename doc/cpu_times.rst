@@ -5,103 +5,106 @@ Every testbench prints its own CPU seconds (`cpu_s`): the command testbenches
 count their Python driver and every process it starts (ngspice, Icarus,
 OpenROAD), and the decks report what ngspice's `rusage totalcputime` gives. A
 command testbench that fails prints its CPU as well. The table gives the sums
-of those lines over every run, planted-fault reruns included, of two CI runs on
-8 cores with the runs of each configuration in parallel: 2b68255, whose
-model_check ran its converter ramps one after the other as the last commit
-does, and ef3d4b7, which ran them side by side.
+of those lines over every run, planted-fault reruns included, of two `.ci/run`
+on clean clones on the same 8-core machine, with the runs of each
+configuration in parallel: 05b2544, whose model_check ran its converter ramps
+one after the other and took its kickback memory after a step, and 4e624bd,
+the commit that the README's results come from.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Runs
-     - CPU in all, 2b68255 (s)
-     - CPU in all, ef3d4b7 (s)
+     - CPU in all, 05b2544 (s)
+     - CPU in all, 4e624bd (s)
    * - linearity (nine samples)
      - 9
-     - 3208
-     - 3746
-   * - model_sndr
-     - 3
-     - 1563
-     - 2090
+     - 2232
+     - 2714
    * - model_check
      - 2
-     - 1336
-     - 1810
+     - 1106
+     - 1112
+   * - model_sndr
+     - 3
+     - 1278
+     - 1086
    * - conversion
      - 3
-     - 1103
-     - 1694
+     - 974
+     - 996
    * - offset (thresholds 0 to 7, 30 samples each)
      - 240
-     - 870
-     - 1103
+     - 627
+     - 630
    * - trim
      - 6
-     - 492
-     - 509
+     - 314
+     - 278
    * - kickback
      - 3
-     - 369
-     - 365
+     - 289
+     - 239
    * - decision
      - 1
-     - 216
-     - 222
+     - 156
+     - 139
    * - encoder_flow
      - 1
-     - 212
-     - 273
+     - 151
+     - 134
    * - power
      - 1
-     - 132
-     - 236
-   * - edge_threshold, encoder_bench, encoder_reset, startup, bias_loop, noise
-     - 14
-     - 43
-     - 51
+     - 124
+     - 142
+   * - encoder_bench, encoder_reset, startup, bias_loop, noise
+     - 11
+     - 10
+     - 12
    * - planted faults: model_check (trim bits crossed), encoder_bench, startup
      - 6
-     - 565
-     - 1375
+     - 436
+     - 461
    * - all
-     - 289
-     - 10109 (168.5 CPU-minutes)
-     - 13473 (224.5 CPU-minutes)
+     - 286
+     - 7704 (128.4 CPU-minutes)
+     - 7948 (132.5 CPU-minutes)
 
 The budget is 200 CPU-minutes, so that a 2-core machine finishes inside CI's
-120 minutes, and 30 minutes for the whole `.ci/run` on 8 cores. The CI runs
-of this work took:
+120 minutes, and 30 minutes for the whole `.ci/run` on 8 cores. The runs
+took:
 
 .. list-table::
    :header-rows: 1
 
    * - Commit
-     - model_check's ramps
+     - Machine
      - .ci/run
+     - sign-off of kumlet (spec, faults)
      - CPU in all
-   * - 2b68255
-     - one after the other
-     - 1733 s (28.9 minutes)
-     - 168.5 CPU-minutes
-   * - 6faa08b
-     - one after the other
-     - 1892 s (31.5 minutes)
-     - 186.5 CPU-minutes
-   * - ef3d4b7
-     - side by side, the second stopped when the first fails
-     - 2124 s (35.4 minutes)
-     - 224.5 CPU-minutes
+   * - 05b2544
+     - this one
+     - 1390 s (23.2 minutes)
+     - 1116 s, 231 s
+     - 128.4 CPU-minutes
+   * - 4e624bd
+     - this one
+     - 1132 s (18.9 minutes)
+     - 952 s, 148 s
+     - 132.5 CPU-minutes
 
-The same testbenches vary by 10 to 20% from run to run, and the slower runs
-miss the 30 minutes. Running the ramps side by side cut model_check's wall
-time but burned the stopped ramp's CPU in the two fault reruns (1361 s against
-553 s), and ef3d4b7 also measured power on a moving sine (236 s against 132 s
-on a still input), so the last commit runs the ramps one after the other
-again. It was not run in CI as a whole. Its testbenches are those of 6faa08b
-with the power testbench of ef3d4b7 and the flow on four threads, so we expect
-it near 186 CPU-minutes and 31 minutes, over the 30-minute budget.
+The 05b2544 run shared the machine with two to four single-thread ngspice
+runs of this work for about ten of its minutes; the 4e624bd run had it to
+itself. The same testbenches vary by 10 to 20% in CPU from run to run
+(linearity above: 2232 s and 2714 s for the same code). The CI that landed
+c2555f6, whose testbenches are those of 05b2544, took 2186 s on its own
+machine, 1.57 times this one's time, and the CI runs of this work on that
+kind of machine summed about 1.45 times the CPU (186.5 CPU-minutes for
+6faa08b, whose testbenches differ from 05b2544's only in a still input to
+the power testbench and the flow on one thread). Scaled so, 4e624bd would
+take about 30 minutes and 190 CPU-minutes there, at the wall-time budget and
+just under the CPU budget; that is an estimate, not a run.
 
 How the time is held:
 
@@ -113,11 +116,14 @@ How the time is held:
   ss_cold and ff_hot only the first mismatch sample also bisects its trimmed
   thresholds at 27 C for the drift record; the other two bisect at the corner
   alone.
-- The whole converter with the encoder in d_cosim costs about twice an array
-  cycle (4.5 s), a third of it in the co-simulated encoder and its bridges.
-  model_check runs its middle window first on a ramp of its own and stops
-  there when the transition leaves its window, which is what the planted
-  trim-bit fault does (250 to 300 s against 640 to 700 s).
+- The whole converter with the encoder in d_cosim costs about 3.3 s of CPU a
+  cycle, a third of it in the co-simulated encoder and its bridges.
+  model_check runs its three ramp windows side by side, as three ngspice
+  processes, which cut its time from start to end from 562 s to 238 s at tt
+  (signoff sim, machine to itself) for 30 s more CPU. Each window's run
+  first converts the window's two ends and ends there when the transition
+  lies outside them; the other two runs are then stopped. The planted
+  trim-bit fault ends so, in 12 converter cycles.
 - The encoder's flow routes on four threads, which halved its routing time.
 - The planted faults rerun their rows at every corner where the rows apply,
   and their CPU is in the table.

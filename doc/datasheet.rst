@@ -191,7 +191,8 @@ Curves
 .. figure:: datasheet_spectrum.png
 
    Output spectrum at tt, full-scale sine at 2015/4096 of 250 MHz (model),
-   |run|.
+   |run|. The transistor array on this sine gives about 2 dB less SNDR than
+   the model (see the carrying from the published design, static tail).
 
 .. figure:: datasheet_transfer.png
 
@@ -299,9 +300,15 @@ The differences, and why we made them:
   analog power, and a memory of a far input. The cascodes are sized for
   half the tail current, so after a cycle with the input far from a
   threshold, in which one side carried all of it, the pair's drains take
-  more than a cycle to recover. model_sndr measures the shift and the model
-  carries it, and it is why sndr is open at tt and ff_hot (design notes,
-  far inputs starve the cascode).
+  more than a cycle to recover. model_sndr measures the shift with the input
+  coming back along the path of a sine at half the clock rate, and the model
+  carries it; sndr holds at every corner on the model, with 0.25 dB to spare
+  at ff_hot. The whole transistor array on the same sine gives about 2 dB
+  less than the model at tt (22.1 dB on a fit of 256 samples, one run
+  outside CI, no mismatch), because that sine swings through nearly full
+  scale between every two samples and the model's memory term follows the
+  previous sample alone (design notes, the sine's path between samples
+  moves the thresholds; signoff/pending).
 - Trim. The published calibration sets the gate of a minimum PMOS
   capacitor between the logic levels to reach steps below one unit
   (equation 4.33). Our trim bits are static logic pins, so each node

@@ -95,10 +95,7 @@ transition lies outside, and then the other two are stopped.
 
 Every row of the specification and the project's own rows, from the
 `signoff run signoff/kumlet.toml` that `.ci/run` made on a clean clone of
-commit ef3d4b7; its verdict is SIGNOFF OPEN. The commit after it runs
-model_check's two converter ramps one after the other again, as they ran in
-the CI runs of 2b68255 and 6faa08b (same figures), and was not run in CI as a
-whole (doc/cpu_times.rst). Corners are tt (27 C, 1.8 V),
+commit 4e624bd; its verdict is SIGNOFF OPEN. Corners are tt (27 C, 1.8 V),
 ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff,
 105 C, 1.98 V, low). "Schematic" means the schematic of every block with
 comparator 15 from the extraction of its drawn layout (capacitance only);
@@ -117,8 +114,8 @@ same table with margins, and its curves.
 | trim_step | ≤ 0.2 LSB | 0.209 LSB (0.191 to 0.209) | ff_hot, threshold 7 | schematic; threshold 7 extracted | open |
 | kickback_shift | ≤ 0.15 LSB | 0.0625 LSB (0.0125 to 0.0625) | tt | extracted | met |
 | decision_time | ≤ 1.6 ns | 1.243 ns | ss_cold | extracted | met |
-| sndr | ≥ 23.5 dB | 20.95 dB (20.95 to 25.26) | ff_hot; 22.30 dB at tt | model | open |
-| sndr_stretch | ≥ 24.5 dB | 20.95 dB | ff_hot | model | stretch, missed |
+| sndr | ≥ 23.5 dB | 23.75 dB (23.75 to 25.80) | ff_hot; 24.50 dB at tt | model | met on the model; the transistor array gives about 2 dB less at tt (Known weaknesses) |
+| sndr_stretch | ≥ 24.5 dB | 23.75 dB | ff_hot; 24.4987 dB at tt | model | stretch, missed |
 | model_agreement | ≤ 0.1 LSB | 0.04 LSB (0.02 to 0.04) | tt | model against schematic | met |
 | analog_power | ≤ 4 mW | 3.857 mW on the 2015/4096 sine | tt | schematic | met |
 | noise_stretch | ≤ 0.03 LSB | 0.0498 LSB (0.0174 to 0.0498), estimated from .noise | ff_hot | extracted | stretch, missed |
@@ -138,9 +135,10 @@ same table with margins, and its curves.
 | decisions_taken (own) | ≤ 0 windows | 0 | all nine samples | schematic | met |
 | edge_threshold (own, signoff/comparator_edge.toml) | 280 to 420 mV | 355 mV at tt (344 at ss_cold to 368 at ff_hot) | all three | extracted | met |
 
-model_sndr measured, in the same run, comparator 15 reading 1.66 LSB (tt),
-0.69 LSB (ss_cold) and 2.34 LSB (ff_hot) high after a cycle at -0.4 V, and
-comparator 12 0.24 to 0.34 LSB. Its metastability window came out at 9 uV
+model_sndr measured, in the same run, comparator 15 reading 0.71 LSB (tt),
+0.36 LSB (ss_cold) and 1.19 LSB (ff_hot) high after a cycle at -0.4 V with
+the input coming back along the path of a sine at half the clock rate, and
+comparator 12 0.21 to 0.44 LSB. Its metastability window came out at 9 uV
 (tt), 3 uV (ss_cold) and 135 uV (ff_hot), an extrapolation of the latch's
 regeneration that is known only roughly and stays under 0.003 LSB. The
 linearity testbench also prints, for its first sample at each corner, each
