@@ -527,3 +527,14 @@ The sine's path between samples moves the thresholds (open)
    SNDR on the model, which meets it; signoff/pending keeps the transistor
    figure as an open item. The cause in the circuit is the far-input memory
    above.
+
+   One more attempt at that memory, outside CI: vcas raised from 1.30 V to
+   1.41 V (R2 38.8 um long), which lifts the pair's drains and keeps the wide
+   device out of triode when it carries the whole tail current. The memory
+   after -0.4 V fell to 0.34 LSB on comparator 15 and 0.19 LSB on comparator
+   12 (tt, same probe), and the array on the sine rose from 22.1 dB to
+   23.8 dB (same 256 samples). But kickback_shift at ss_cold rose from
+   0.0625 LSB to 0.2375 LSB (kickback testbench, schematic), over the
+   0.15 LSB limit, and the built-in thresholds fell by 29 mV (comparator 12)
+   to 36 mV (comparator 15) at tt, so every pair would have to be sized
+   again. vcas stays at 1.30 V.
