@@ -9,7 +9,7 @@ include mk/layout.mk
 include mk/datasheet.mk
 include mk/logic.mk
 
-.PHONY: all deps test check signoff convert blocks crossings lint clean
+.PHONY: all deps test check signoff convert sine blocks crossings lint clean
 
 all: deps cosim layout
 
@@ -45,6 +45,13 @@ convert: all
 	$(SIGNOFF) sim signoff/kumlet.toml conversion --corner tt
 	SIGNOFF_DIR=build/signoff/kumlet.sim.conversion/spec/conversion/tt \
 		$(PYTHON) -m kumlet.conversion --first 3 --count 73 --plot build/convert.png
+
+# The whole transistor converter and the model on the same coherent sine near Nyquist
+# (125 periods in 256 samples), each corner in about 25 minutes; no row uses it.
+SINE_CORNERS ?= tt
+
+sine: all
+	$(SIGNOFF) sim signoff/kumlet.toml converter_sine --corner $(SINE_CORNERS)
 
 # Block testbenches that hold no row: clock phases and the encoder's joins
 blocks: all

@@ -15,11 +15,12 @@ import sys
 import time
 
 from kumlet import model as real_model
-from kumlet.array import (COMMON_MODE, COMPARATORS, MAX_STEP, OPTIONS, OUTER, TIMING_OPTIONS, TIMING_STEP,
+from kumlet.array import (COMMON_MODE, COMPARATORS, MAX_STEP, OPTIONS, OUTER, PERIOD, TIMING_OPTIONS, TIMING_STEP,
                           Core, core_deck, edge, standard_cells, trim_bits)
-from kumlet.conversion import converter_ramp, read_columns
+from kumlet.conversion import CLK, VDDD, VIN, converter_ramp, read_columns, rising_edges, value_at
 from kumlet.linearity import LSB, largest_neighbour_step, terminal_drift, terminal_linearity
 from kumlet.search import SearchError, bisect, code_levels, trim_search
+from kumlet.spectrum import coherent_sine, sndr_db
 from kumlet.spice import SpiceError, signoff_environment, simulator_init
 from kumlet.transitions import transition_level
 
@@ -721,11 +722,13 @@ def bracket_control(bracket, code, data_vectors):
     return lines
 
 
-def converter_deck(header, netlist, codes, levels, vdd, stop, data, check=None):
+def converter_deck(header, netlist, codes, levels, vdd, stop, data, check=None, sine=None):
     """Whole converter, encoder in d_cosim, with fixed trim codes and one input level a cycle.
 
     With check = (bracket, code), the run stops after the bracket samples' codes are out
-    and goes on to the end only if the code's transition lies between them.
+    and goes on to the end only if the code's transition lies between them. With
+    sine = (amplitude, frequency, phase in degrees), the input is that differential sine
+    from the start of the run instead of the levels.
     """
     points = {1: [(0.0, levels[0])], -1: [(0.0, levels[0])]}
     for cycle, (previous, level) in enumerate(zip(levels, levels[1:]), 1):
@@ -749,8 +752,7 @@ def converter_deck(header, netlist, codes, levels, vdd, stop, data, check=None):
         "Vddd vddd 0 {vddd}",
         "Vclk clk_src 0 pulse(0 {vdd} 1.95n 100p 100p 1.9n 4n)",
         "Rclk clk_src clk 50",
-        source("Vinp", "inp_src", 1),
-        source("Vinn", "inn_src", -1),
+        *(sine_sources(sine) if sine is not None else (source("Vinp", "inp_src", 1), source("Vinn", "inn_src", -1))),
         "Rinp inp_src vinp 100",
         "Rinn inn_src vinn 100",
         "Vrst rst_n 0 pwl(0 0 7n 0 7.1n {vddd})",
@@ -779,6 +781,20 @@ def converter_deck(header, netlist, codes, levels, vdd, stop, data, check=None):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def sine_sources(sine):
+    """The two input sources of a differential sine about the common mode."""
+    amplitude, frequency, phase = sine
+    return tuple(f"{name} {node} 0 sin({COMMON_MODE} {sign * amplitude / 2:.7f} {frequency:.9e} 0 0 {phase:.9f})"
+                 for name, node, sign in (("Vinp", "inp_src", 1), ("Vinn", "inn_src", -1)))
+
+
+def sine_phase_degrees(frequency, time, phase):
+    """Phase at time zero, in degrees from 0 to 360, of a sine whose phase at `time` is `phase` radians."""
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ValueError("frequency must be a positive number")
+    return math.degrees((phase - 2 * math.pi * frequency * time) % (2 * math.pi))
 
 
 class TransistorRamp:
@@ -904,6 +920,59 @@ def model_check():
     figure("transition_error_lsb", max(errors) / LSB)
 
 
+# THE WHOLE CONVERTER ON A SINE (outside CI: make sine)
+
+SINE_SAMPLES = 256
+SINE_CYCLES = 125            # coherent, and near Nyquist like the 2015/4096 sine of model_sndr
+SINE_WARM_CYCLES = 40        # the bias lines settle in about 130 ns after the clock starts
+SINE_ALIGNMENT = 0.02        # a sample one cycle off lies about 0.4 V away
+
+
+def converter_sine():
+    """The whole transistor converter and the model, each on the same coherent sine near Nyquist.
+
+    The block runs are those of model_sndr (trim at 27 C and 1.8 V, thresholds,
+    metastability window and memory at the corner), so the model here is the one that
+    model_sndr judges. The converter, encoder included and trimmed with the same codes,
+    converts a full-scale sine of 125 periods in 256 samples after a warm-up.
+    """
+    header, netlist, folder = signoff_environment()
+    _, vdd = corner_conditions()
+    blocks = model_blocks(list(range(COMPARATORS)), extras=True)
+    low, high = memory_of_every_comparator(blocks["memory"], blocks["thresholds"])
+    real_model.write_parameters(folder / real_model.PARAMETERS, blocks["thresholds"], blocks["window"],
+                                low, high, MODEL_SEED)
+    samples = [float(value) for value in coherent_sine(SINE_SAMPLES, SINE_CYCLES, FULL_SCALE)]
+    model_codes = real_model.run(folder, samples)
+
+    frequency = SINE_CYCLES / (SINE_SAMPLES * PERIOD)
+    phase = sine_phase_degrees(frequency, edge(SINE_WARM_CYCLES), math.pi / SINE_SAMPLES)
+    stop = edge(SINE_WARM_CYCLES + SINE_SAMPLES + RAMP_LATENCY) + 2e-9
+    deck, data = folder / "sine.sp", folder / "sine.txt"
+    deck.write_text(converter_deck(header, netlist, blocks["codes"], [0.0], vdd, stop, data.name,
+                                   sine=(FULL_SCALE, frequency, phase)))
+    data.unlink(missing_ok=True)
+    with open(folder / "sine.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not data.is_file():
+        raise SpiceError(f"converter sine failed (exit {result.returncode}); see sine.log")
+    rows = read_columns(data, 7)
+    edges = rising_edges(rows, CLK, value_at(rows, VDDD, rows[-1][0]) / 2)
+    _, codes = converter_ramp(rows, SINE_WARM_CYCLES, SINE_SAMPLES)
+    offset = max(abs(value_at(rows, VIN, edges[SINE_WARM_CYCLES + number]) - level)
+                 for number, level in enumerate(samples))
+    if offset > SINE_ALIGNMENT:
+        raise SpiceError(f"the source lies {offset * 1e3:.1f} mV off the model's sample at a clk edge")
+    (folder / "sine_codes.txt").write_text("".join(f"{level!r} {model} {transistor}\n"
+                                                   for level, model, transistor in zip(samples, model_codes, codes)))
+    block_figures(blocks, list(range(COMPARATORS)))
+    figure("source_offset_mv", offset * 1e3)
+    figure("codes_differ", sum(1 for model, transistor in zip(model_codes, codes) if model != transistor))
+    figure("model_sndr_db", sndr_db(model_codes, SINE_CYCLES))
+    figure("cpu_s", cpu_seconds())
+    figure("transistor_sndr_db", sndr_db(codes, SINE_CYCLES))
+
+
 BENCHES = {
     "linearity": linearity,
     "trim": trim,
@@ -912,6 +981,7 @@ BENCHES = {
     "decision": decision,
     "model_sndr": model_sndr,
     "model_check": model_check,
+    "converter_sine": converter_sine,
 }
 
 

@@ -498,3 +498,24 @@ def test_transition_error_from_the_window_ends_alone():
     assert measured is None and error == pytest.approx(0.0045)
     with pytest.raises(ValueError):       # ends across the transition need the whole ramp
         benches.transition_error(window, model, [7, 8], 8)
+
+
+def test_sine_phase_puts_the_wanted_phase_at_the_time():
+    frequency, time = 125 / (256 * 4e-9), benches.edge(40)
+    degrees = benches.sine_phase_degrees(frequency, time, math.pi / 256)
+    assert 0 <= degrees < 360
+    phase_at_time = math.radians(degrees) + 2 * math.pi * frequency * time
+    assert math.sin(phase_at_time) == pytest.approx(math.sin(math.pi / 256), abs=1e-9)
+    assert math.cos(phase_at_time) == pytest.approx(math.cos(math.pi / 256), abs=1e-9)
+    # a time half a period later flips the sign of the phase it needs
+    later = benches.sine_phase_degrees(frequency, time + 0.5 / frequency, math.pi / 256)
+    assert (later - degrees) % 360 == pytest.approx(180)
+    with pytest.raises(ValueError):
+        benches.sine_phase_degrees(0.0, time, 0.0)
+
+
+def test_sine_sources_are_differential_about_the_common_mode():
+    plus, minus = benches.sine_sources((0.4, 1.2e8, 30.0))
+    assert plus.startswith("Vinp inp_src 0 sin(0.9 0.2000000 ")
+    assert minus.startswith("Vinn inn_src 0 sin(0.9 -0.2000000 ")
+    assert plus.split()[-1] == minus.split()[-1] == "30.000000000)"

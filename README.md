@@ -186,6 +186,10 @@ flow on sky130hd into build/flow/ (the flow's own `make lvs` fails as
 installed and is left out). `make datasheet BUILD=... RUN=...` remakes the
 datasheet's table and curves from a finished sign-off run. `make crossings`
 runs each block's shortest testbench at the crossed corners, outside CI.
+`make sine` (SINE_CORNERS=tt by default) runs model_sndr's block runs, then
+the whole trimmed transistor converter and the model on the same coherent
+sine of 125 periods in 256 samples, and prints both SNDRs and the codes that
+differ; no row uses it, and it takes about 25 minutes a corner.
 `make tables` builds the gm/ID and delay tables that the sizing comments cite
 into build/tables/. `make cosim` builds the encoder's co-simulation library.
 `.ci/run` installs what it uses and runs `make check`.
