@@ -7,7 +7,6 @@ resumes the same transient, so every decision is taken from the settled,
 continuously clocked state, bias line included.
 """
 
-import math
 import os
 import pathlib
 import re
@@ -22,7 +21,6 @@ INPUT_EDGE = 100e-12
 LARGE_STEP = 0.1          # 2 LSB
 READ_DELAY = 2.5e-9     # SR latch outputs read in precharge, before the next input moves
 STOP_MARGIN = 50e-12
-PATH_POINTS = 20        # a band-limited move is drawn as 20 straight pieces, 200 ps each
 COMMON_MODE = 0.9
 COMPARATORS = 15
 OUTER = 15
@@ -249,39 +247,19 @@ class Core:
                               for time, level in self.points)
             self.session.command(f"alter @{name}[pwl] = [ {values} ]")
 
-    def _append(self, level, band_limited=False):
-        """Add one evaluation window at the level, and return its cycle.
-
-        The input steps 1.2 ns before the edge. A band-limited move instead runs from
-        the previous edge to this one along half a cosine, the path of a sine at half
-        the clock frequency between two samples. It is the fastest move an input held
-        below Nyquist can make, and the one that a full-scale sine near Nyquist makes
-        between consecutive samples. Where the previous edge lies in the past of the
-        transient, the input steps.
-        """
-        end = edge(self.cycle)
-        start = end - INPUT_LEAD
+    def _append(self, level):
+        start = edge(self.cycle) - INPUT_LEAD
         if start <= self.now:
             raise SpiceError(f"input edge at {start:.4e} s lies before the transient's {self.now:.4e} s")
-        last_time, previous = self.points[-1]
-        begin = end - PERIOD
-        if band_limited and begin > self.now + STOP_MARGIN and begin >= last_time:
-            self.points.append((begin, previous))
-            for step in range(1, PATH_POINTS + 1):
-                fraction = (1 - math.cos(math.pi * step / PATH_POINTS)) / 2
-                self.points.append((begin + PERIOD * step / PATH_POINTS,
-                                    previous + fraction * (float(level) - previous)))
-        else:
-            self.points += [(start, previous), (start + INPUT_EDGE, float(level))]
+        previous = self.points[-1][1]
+        self.points += [(start, previous), (start + INPUT_EDGE, float(level))]
         self.cycle += 1
         return self.cycle - 1
 
-    def probe(self, codes, pairs, before=None, band_limited=False):
+    def probe(self, codes, pairs, before=None):
         """Decision of comparator index + 1 at differential input v, for each (index, v).
 
         With before, every window follows one cycle at the input before(index, v).
-        With band_limited, the input moves between those cycles along the path of a
-        sine at half the clock frequency (see _append).
         Without it, the windows run in order of level, rising and falling on
         alternate calls, so the input never jumps across the range between them.
         An input more than LARGE_STEP from the last one is held for one cycle
@@ -304,8 +282,8 @@ class Core:
             if comparator not in self.outputs:
                 raise ValueError(f"comparator {comparator} is not in this core")
             if before is not None:
-                self._append(before(index, level), band_limited)
-            cycle = self._append(level, band_limited)
+                self._append(before(index, level))
+            cycle = self._append(level)
             self.last_cycles.append(cycle)
             reads[number] = (comparator, cycle, level)
         self._set_input()

@@ -545,17 +545,17 @@ def metastable_window(core, codes, level, vdd):
 def memory_shifts(core, codes, thresholds):
     """Shift of each measured comparator's threshold after a cycle at the low and at the high end of the range.
 
-    The input moves from the end of the range to the level under test along the path of
-    a sine at half the clock frequency, as the 2015/4096 sine does between consecutive
-    samples. A step 1.2 ns before the edge, which no input held below Nyquist can make,
-    left comparator 15 at tt 1.66 LSB high where this path leaves 0.71 LSB, and the
-    whole transistor array on that sine reads its peaks as the path does.
+    The input steps from the end of the range 1.2 ns before the edge. Moved instead
+    along the path of a sine at half the clock rate, it left comparator 15 at tt
+    0.71 LSB high where the step leaves 1.66 LSB, but the model then overstated the
+    whole converter's SNDR on a sine near Nyquist by 1.2 to 2.2 dB (make sine), because
+    the sine's path between samples also moves the inner thresholds and the model holds
+    no term for that. With the step the model's SNDR stays near the converter's.
     """
     levels = [thresholds[index] for index in MEMORY_MEASURED]
     shifts = {}
     for end in (-FULL_SCALE, FULL_SCALE):
-        probe = select(core.probe, MEMORY_MEASURED, before=lambda number, v, previous=end: previous,
-                       band_limited=True)
+        probe = select(core.probe, MEMORY_MEASURED, before=lambda number, v, previous=end: previous)
         shifted = bisect(probe, codes, levels, CORNER_HALF_WIDTH, RESOLUTION, WIDEN)
         shifts[end] = [after - level for after, level in zip(shifted, levels)]
     return {index: (shifts[-FULL_SCALE][number], shifts[FULL_SCALE][number])
