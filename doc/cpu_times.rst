@@ -5,11 +5,12 @@ Every testbench prints its own CPU seconds (`cpu_s`): the command testbenches
 count their Python driver and every process it starts (ngspice, Icarus,
 OpenROAD), and the decks report what ngspice's `rusage totalcputime` gives. A
 command testbench that fails prints its CPU as well. The table gives the sums
-of those lines over every run, planted-fault reruns included, of two `.ci/run`
-on clean clones on the same 8-core machine, with the runs of each
+of those lines over every run, planted-fault reruns included, of three
+`.ci/run` on clean clones on the same 8-core machine, with the runs of each
 configuration in parallel: 05b2544, whose model_check ran its converter ramps
-one after the other and took its kickback memory after a step, and 4e624bd,
-the commit that the README's results come from.
+one after the other; 4e624bd, which ran them side by side and measured the
+kickback memory along a sine's path; and 756d7c8, which measures the memory
+after a step again and is the commit that the README's results come from.
 
 .. list-table::
    :header-rows: 1
@@ -18,58 +19,72 @@ the commit that the README's results come from.
      - Runs
      - CPU in all, 05b2544 (s)
      - CPU in all, 4e624bd (s)
+     - CPU in all, 756d7c8 (s)
    * - linearity (nine samples)
      - 9
      - 2232
      - 2714
+     - 2106
    * - model_check
      - 2
      - 1106
      - 1112
+     - 1142
    * - model_sndr
      - 3
      - 1278
      - 1086
+     - 1192
    * - conversion
      - 3
      - 974
      - 996
+     - 1461
    * - offset (thresholds 0 to 7, 30 samples each)
      - 240
      - 627
      - 630
+     - 598
    * - trim
      - 6
      - 314
      - 278
+     - 242
    * - kickback
      - 3
      - 289
      - 239
+     - 201
    * - decision
      - 1
      - 156
      - 139
+     - 97
    * - encoder_flow
      - 1
      - 151
      - 134
+     - 189
    * - power
      - 1
      - 124
      - 142
+     - 160
    * - encoder_bench, encoder_reset, startup, bias_loop, noise
      - 11
      - 10
      - 12
+     - 19
    * - planted faults: model_check (trim bits crossed), encoder_bench, startup
      - 6
      - 436
      - 461
+     - 507
    * - all
      - 286
      - 7704 (128.4 CPU-minutes)
      - 7948 (132.5 CPU-minutes)
+     - 7915 (131.9 CPU-minutes)
 
 The budget is 200 CPU-minutes, so that a 2-core machine finishes inside CI's
 120 minutes, and 30 minutes for the whole `.ci/run` on 8 cores. The runs
@@ -93,18 +108,25 @@ took:
      - 1132 s (18.9 minutes)
      - 952 s, 148 s
      - 132.5 CPU-minutes
+   * - 756d7c8
+     - this one, shared
+     - 1376 s (22.9 minutes)
+     - 1178 s, 165 s
+     - 131.9 CPU-minutes
 
 The 05b2544 run shared the machine with two to four single-thread ngspice
-runs of this work for about ten of its minutes; the 4e624bd run had it to
-itself. The same testbenches vary by 10 to 20% in CPU from run to run
-(linearity above: 2232 s and 2714 s for the same code). The CI that landed
+runs of this work for about ten of its minutes, and the 756d7c8 run with the
+three of `make sine` for the whole of it; the 4e624bd run had it to itself.
+The same testbenches vary by 10 to 20% in CPU from run to run
+(linearity above: 2106 to 2714 s for the same code). The CI that landed
 c2555f6, whose testbenches are those of 05b2544, took 2186 s on its own
 machine, 1.57 times this one's time, and the CI runs of this work on that
 kind of machine summed about 1.45 times the CPU (186.5 CPU-minutes for
 6faa08b, whose testbenches differ from 05b2544's only in a still input to
-the power testbench and the flow on one thread). Scaled so, 4e624bd would
-take about 30 minutes and 190 CPU-minutes there, at the wall-time budget and
-just under the CPU budget; that is an estimate, not a run.
+the power testbench and the flow on one thread). Scaled so, 4e624bd and
+756d7c8 would take about 30 minutes and 190 CPU-minutes there, at the
+wall-time budget and just under the CPU budget; that is an estimate, not a
+run.
 
 How the time is held:
 
@@ -127,3 +149,6 @@ How the time is held:
 - The encoder's flow routes on four threads, which halved its routing time.
 - The planted faults rerun their rows at every corner where the rows apply,
   and their CPU is in the table.
+- `make sine` is outside CI: the whole converter on 298 cycles of a sine
+  after model_sndr's block runs takes 1313 to 1510 s of CPU a corner (at
+  d6e448a), and no row uses it.

@@ -191,8 +191,32 @@ Curves
 .. figure:: datasheet_spectrum.png
 
    Output spectrum at tt, full-scale sine at 2015/4096 of 250 MHz (model),
-   |run|. The transistor array on this sine gives about 2 dB less SNDR than
-   the model (see the carrying from the published design, static tail).
+   |run|.
+
+The model's SNDR against the whole transistor converter's: `make sine` at
+0469974 runs model_sndr's block runs, then the trimmed transistor converter,
+encoder included, and the model on the same coherent sine of 125 periods in
+256 samples (no mismatch). This is not a row and is not run in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor converter
+     - Model
+     - Codes that differ
+   * - tt
+     - 22.36 dB
+     - 22.38 dB
+     - 91 of 256
+   * - ss_cold
+     - 24.79 dB
+     - 25.45 dB
+     - 60 of 256
+   * - ff_hot
+     - 21.89 dB
+     - 20.97 dB
+     - 120 of 256
 
 .. figure:: datasheet_transfer.png
 
@@ -300,15 +324,11 @@ The differences, and why we made them:
   analog power, and a memory of a far input. The cascodes are sized for
   half the tail current, so after a cycle with the input far from a
   threshold, in which one side carried all of it, the pair's drains take
-  more than a cycle to recover. model_sndr measures the shift with the input
-  coming back along the path of a sine at half the clock rate, and the model
-  carries it; sndr holds at every corner on the model, with 0.25 dB to spare
-  at ff_hot. The whole transistor array on the same sine gives about 2 dB
-  less than the model at tt (22.1 dB on a fit of 256 samples, one run
-  outside CI, no mismatch), because that sine swings through nearly full
-  scale between every two samples and the model's memory term follows the
-  previous sample alone (design notes, the sine's path between samples
-  moves the thresholds; signoff/pending).
+  more than a cycle to recover. model_sndr measures the shift and the model
+  carries it, and it is why sndr is open at tt and ff_hot, on the model and
+  on the whole transistor converter alike (`make sine`; design notes, far
+  inputs starve the cascode, and the sine's path between samples moves the
+  thresholds).
 - Trim. The published calibration sets the gate of a minimum PMOS
   capacitor between the logic levels to reach steps below one unit
   (equation 4.33). Our trim bits are static logic pins, so each node

@@ -203,11 +203,10 @@ Testbench loads left at the old sizes
 
 Far inputs starve the cascode (open)
    After a cycle at the far end of the range the outer thresholds lie well
-   off their static values. With the input stepped 1.2 ns before the edge,
-   model_sndr measured at tt that after a cycle at -0.4 V comparator 15 reads
-   1.66 to 1.69 LSB high and comparator 12 0.29 LSB high; with the input
-   moving along the path of a sine at half the clock rate (below), 0.71 and
-   0.31 LSB. The cascodes are sized for half the tail current, and with
+   off their static values. model_sndr measures it at tt: after a cycle at
+   -0.4 V, comparator 15 reads 1.66 to 1.69 LSB high and comparator 12 reads
+   0.29 LSB high (input stepped 1.2 ns before the edge; the path of a sine
+   leaves less on the outer comparators, below). The cascodes are sized for half the tail current, and with
    the input far from the threshold one side carries all of it. That
    cascode's source falls to about 0.3 V, the wide input device goes into
    triode and the common source sinks to 0.2 V. When the input steps back,
@@ -217,9 +216,10 @@ Far inputs starve the cascode (open)
    nothing.
 
    The 2015/4096 sine puts nearly every top sample right after a bottom one,
-   so with the stepped memory the model's SNDR was 22.3 dB at tt (25.3 dB
+   so this memory costs the model's SNDR 3.0 dB at tt (22.3 dB against 25.3 dB
    for the same thresholds without memory, model_sndr in the CI run of
-   ef3d4b7). A wide-side cascode
+   ef3d4b7), and the whole transistor converter misses the row too (make
+   sine, below). A wide-side cascode
    for the whole tail current removes the memory, but every configuration
    tried moved kickback_shift or the trim rows out of their limits. The
    kickback testbench ran on the schematic array for each, with
@@ -482,23 +482,34 @@ Schematic runs took the drawn comparator for an extraction
    exist. The check now accepts parameters after the subcircuit name, and a
    unit test holds a joined line.
 
-The model's memory came from an input step that no sine makes (fixed)
-   model_sndr measured the kickback memory with the input stepped 100 ps
+The memory of a step against the path of a sine (open)
+   model_sndr measures the kickback memory with the input stepped 100 ps
    wide, 1.2 ns before the edge, after a cycle held at the end of the range.
    An input held below Nyquist cannot step: the fastest it can move between
-   two samples is half a cosine from one clock edge to the next, and that is
+   two samples is half a cosine from one clock edge to the next, which is
    nearly the path of the 2015/4096 sine between consecutive samples. Along
-   that path comparator 15 at tt reads 0.71 LSB high after -0.4 V, where the
-   step gave 1.66 LSB (mem probe on the array, no mismatch, every trim at
+   that path comparator 15 at tt reads 0.71 LSB high after -0.4 V where the
+   step gives 1.66 LSB (array probe outside CI, no mismatch, every trim at
    mid-code: 0.71, 0.39, 0.21 and 0.29 LSB for comparators 15, 14, 13 and
-   12, against 1.66, 0.81, 0.41 and 0.29 LSB after the step). On the whole
-   transistor array with the sine held 1.2 ns before each edge (stepped),
-   comparator 15 missed every top sample from 362 mV to 394 mV; on the sine
-   itself it took those above about 388 mV. The memory testbench now moves
-   the input along that path (`band_limited` in kumlet/array.py), and the
-   model's SNDR is 24.50 dB at tt, 25.80 dB at ss_cold and 23.75 dB at
-   ff_hot (signoff sim of model_sndr on the schematic, before the CI run that
-   the README names).
+   12, against 1.66, 0.81, 0.41 and 0.29 LSB after the step). On the sine
+   itself the array takes the top samples above about 388 mV, which it
+   misses when the same sine is held from 1.2 ns before each edge.
+
+   4e624bd measured the memory along that path, and the model then met the
+   row: 24.50 dB at tt, 25.80 dB at ss_cold and 23.75 dB at ff_hot (its CI
+   run). `make sine` at d6e448a then ran the whole trimmed transistor
+   converter and that model on the same coherent sine near Nyquist
+   (125 periods in 256 samples, no mismatch): the converter gave 22.36,
+   24.79 and 21.89 dB at tt, ss_cold and ff_hot, the model 24.59, 25.96 and
+   23.89 dB, and 66, 60 and 93 of the 256 codes differed by one. The row
+   met on that model would have been missed on the transistors by 1.1 to
+   1.6 dB, so model_sndr measures the memory after the step again (756d7c8)
+   and sndr stays open. With the step, the model on the same sine gives
+   22.38, 25.45 and 20.97 dB against the converter's 22.36, 24.79 and
+   21.89 dB (make sine at 0469974), within 0.66 dB above and 0.92 dB below,
+   with 91, 60 and 120 codes differing by one. The step overstates the outer
+   comparators' memory by about as much as the sine's path adds to the inner
+   ones (below); the totals agree, the codes agree less well.
 
 The sine's path between samples moves the thresholds (open)
    The earlier record that the converter gave codes 12 and 3 at the sine's
@@ -523,10 +534,8 @@ The sine's path between samples moves the thresholds (open)
    and with the direction of the input. The sine swings through nearly full
    scale between every two samples, so each comparator has just seen the far
    end of the range in precharge, and the model's memory term, a function of
-   the previous sample alone, does not hold that. The specification judges
-   SNDR on the model, which meets it; signoff/pending keeps the transistor
-   figure as an open item. The cause in the circuit is the far-input memory
-   above.
+   the previous sample alone, does not hold that. The cause in the circuit
+   is the far-input memory above.
 
    One more attempt at that memory, outside CI: vcas raised from 1.30 V to
    1.41 V (R2 38.8 um long), which lifts the pair's drains and keeps the wide

@@ -550,7 +550,8 @@ def memory_shifts(core, codes, thresholds):
     0.71 LSB high where the step leaves 1.66 LSB, but the model then overstated the
     whole converter's SNDR on a sine near Nyquist by 1.2 to 2.2 dB (make sine), because
     the sine's path between samples also moves the inner thresholds and the model holds
-    no term for that. With the step the model's SNDR stays near the converter's.
+    no term for that. With the step the model's SNDR lies within 0.66 dB above and
+    0.92 dB below the converter's at tt, ss_cold and ff_hot (make sine).
     """
     levels = [thresholds[index] for index in MEMORY_MEASURED]
     shifts = {}

@@ -39,19 +39,26 @@ simulates comparators.
 
 ## Known weaknesses
 
-- Memory of a far input, and the sine's path. After a cycle at -0.4 V the
-  +7 LSB threshold reads 0.7 LSB high at tt when the input comes back along
-  the path of a sine at half the clock rate (1.7 LSB after a step), and the
-  +4 LSB threshold 0.3 LSB. The wide side's cascode is sized for half the
-  tail current and starves when that side carries all of it; every wide-side
-  cascode that removed the memory raised the kick of the far comparators on
-  the shared inputs past the kickback_shift row (doc/design_notes.rst). The
-  model meets the SNDR row at every corner, but the whole transistor array
-  on the 2015/4096 sine gives 22.1 dB at tt on a fit of 256 samples (one run
-  outside CI, no mismatch), against 24.2 dB for the model with the same
-  thresholds: that sine swings through nearly full scale between every two
-  samples, and the model's memory term, a function of the previous sample
-  alone, does not hold what that path leaves. signoff/pending lists it.
+- Memory of a far input. After a cycle at -0.4 V the +7 LSB threshold reads
+  1.7 LSB high at tt, 0.7 LSB at ss_cold and 2.3 LSB at ff_hot, and the
+  +4 LSB threshold 0.24 to 0.34 LSB. The wide side's cascode is sized for half
+  the tail current and starves when that side carries all of it. A sine near
+  Nyquist puts nearly every top sample right after a bottom one, so the
+  model's SNDR falls to 22.3 dB at tt and 21.0 dB at ff_hot, below the
+  23.5 dB that the specification sets, and the whole trimmed transistor
+  converter gives 22.4 dB at tt, 24.8 dB at ss_cold and 21.9 dB at ff_hot on
+  a sine of 125 periods in 256 samples (`make sine` at 0469974, no
+  mismatch). Every
+  wide-side cascode that removed the memory, and a higher vcas, raised the
+  kick of the far comparators on the shared inputs past the kickback_shift
+  row (doc/design_notes.rst). The model's memory term follows the previous
+  sample alone; the sine's path between samples also moves the inner
+  thresholds, which the model does not hold. On the same sine the model
+  gives 22.38, 25.45 and 20.97 dB, within 0.66 dB above and 0.92 dB below
+  the converter, because the step that measures the memory overstates the
+  outer comparators' memory by about as much; measured along the sine's
+  path instead, the memory put the model 1.2 to 2.2 dB above the converter
+  (doc/design_notes.rst).
 - The hot corners are the slowest. The bias holds the overdrive, so the tail
   current at 105 C is about half of that at -40 C. A 2 mV decision takes
   1.95 ns at ff_hot and up to 2.39 ns at the crossed corners with 105 C,
@@ -77,9 +84,7 @@ The model's parameters come from block runs at the corner that signoff
 names. model_sndr runs the trim search at 27 C and 1.8 V, bisects every
 array-loaded comparator at the corner, times comparator 15 at 32 mV and
 2 mV of overdrive to find the overdrive below which it misses reg_clk, and
-bisects comparators 12 and 15 after a cycle at each end of the range, from
-which the input moves to the level under test along half a cosine between
-the two clock edges, the path of a sine at half the clock rate. The
+bisects comparators 12 and 15 after a cycle at each end of the range. The
 memory of the other comparators is interpolated from those two over their
 distance from mid-scale, down to none at comparator 8, whose pair is
 symmetric, and comparators 1 to 7 take the memory of their mirror images.
@@ -95,7 +100,7 @@ transition lies outside, and then the other two are stopped.
 
 Every row of the specification and the project's own rows, from the
 `signoff run signoff/kumlet.toml` that `.ci/run` made on a clean clone of
-commit 4e624bd; its verdict is SIGNOFF OPEN. Corners are tt (27 C, 1.8 V),
+commit 756d7c8; its verdict is SIGNOFF OPEN. Corners are tt (27 C, 1.8 V),
 ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff,
 105 C, 1.98 V, low). "Schematic" means the schematic of every block with
 comparator 15 from the extraction of its drawn layout (capacitance only);
@@ -114,8 +119,8 @@ same table with margins, and its curves.
 | trim_step | ≤ 0.2 LSB | 0.209 LSB (0.191 to 0.209) | ff_hot, threshold 7 | schematic; threshold 7 extracted | open |
 | kickback_shift | ≤ 0.15 LSB | 0.0625 LSB (0.0125 to 0.0625) | tt | extracted | met |
 | decision_time | ≤ 1.6 ns | 1.243 ns | ss_cold | extracted | met |
-| sndr | ≥ 23.5 dB | 23.75 dB (23.75 to 25.80) | ff_hot; 24.50 dB at tt | model | met on the model; the transistor array gives about 2 dB less at tt (Known weaknesses) |
-| sndr_stretch | ≥ 24.5 dB | 23.75 dB | ff_hot; 24.4987 dB at tt | model | stretch, missed |
+| sndr | ≥ 23.5 dB | 20.95 dB (20.95 to 25.26) | ff_hot; 22.30 dB at tt | model | open |
+| sndr_stretch | ≥ 24.5 dB | 20.95 dB | ff_hot | model | stretch, missed |
 | model_agreement | ≤ 0.1 LSB | 0.04 LSB (0.02 to 0.04) | tt | model against schematic | met |
 | analog_power | ≤ 4 mW | 3.857 mW on the 2015/4096 sine | tt | schematic | met |
 | noise_stretch | ≤ 0.03 LSB | 0.0498 LSB (0.0174 to 0.0498), estimated from .noise | ff_hot | extracted | stretch, missed |
@@ -135,10 +140,9 @@ same table with margins, and its curves.
 | decisions_taken (own) | ≤ 0 windows | 0 | all nine samples | schematic | met |
 | edge_threshold (own, signoff/comparator_edge.toml) | 280 to 420 mV | 355 mV at tt (344 at ss_cold to 368 at ff_hot) | all three | extracted | met |
 
-model_sndr measured, in the same run, comparator 15 reading 0.71 LSB (tt),
-0.36 LSB (ss_cold) and 1.19 LSB (ff_hot) high after a cycle at -0.4 V with
-the input coming back along the path of a sine at half the clock rate, and
-comparator 12 0.21 to 0.44 LSB. Its metastability window came out at 9 uV
+model_sndr measured, in the same run, comparator 15 reading 1.66 LSB (tt),
+0.69 LSB (ss_cold) and 2.34 LSB (ff_hot) high after a cycle at -0.4 V, and
+comparator 12 0.24 to 0.34 LSB. Its metastability window came out at 9 uV
 (tt), 3 uV (ss_cold) and 135 uV (ff_hot), an extrapolation of the latch's
 regeneration that is known only roughly and stays under 0.003 LSB. The
 linearity testbench also prints, for its first sample at each corner, each
