@@ -113,18 +113,25 @@ took:
      - 1376 s (22.9 minutes)
      - 1178 s, 165 s
      - 131.9 CPU-minutes
+   * - 5821087
+     - this one
+     - 1116 s (18.6 minutes)
+     - 951 s, 128 s
+     - 129.9 CPU-minutes
 
 The 05b2544 run shared the machine with two to four single-thread ngspice
 runs of this work for about ten of its minutes, and the 756d7c8 run with the
-three of `make sine` for the whole of it; the 4e624bd run had it to itself.
+three of `make sine` for the whole of it; the 4e624bd and 5821087 runs had
+it to themselves. 5821087 has the testbenches of 756d7c8 and changes only
+documents, a docstring and the time allowed to a bench that no row uses.
 The same testbenches vary by 10 to 20% in CPU from run to run
 (linearity above: 2106 to 2714 s for the same code). The CI that landed
 c2555f6, whose testbenches are those of 05b2544, took 2186 s on its own
 machine, 1.57 times this one's time, and the CI runs of this work on that
 kind of machine summed about 1.45 times the CPU (186.5 CPU-minutes for
 6faa08b, whose testbenches differ from 05b2544's only in a still input to
-the power testbench and the flow on one thread). Scaled so, 4e624bd and
-756d7c8 would take about 30 minutes and 190 CPU-minutes there, at the
+the power testbench and the flow on one thread). Scaled so, 5821087
+would take about 29 minutes and 188 CPU-minutes there, at the
 wall-time budget and just under the CPU budget; that is an estimate, not a
 run.
 
