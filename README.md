@@ -40,25 +40,23 @@ simulates comparators.
 ## Known weaknesses
 
 - Memory of a far input. After a cycle at -0.4 V the +7 LSB threshold reads
-  1.7 LSB high at tt, 0.7 LSB at ss_cold and 2.3 LSB at ff_hot, and the
-  +4 LSB threshold 0.24 to 0.34 LSB. The wide side's cascode is sized for half
-  the tail current and starves when that side carries all of it. A sine near
+  1.7 LSB high at tt, 0.7 LSB at ss_cold and 2.3 LSB at ff_hot, and the +4 LSB
+  threshold 0.24 to 0.34 LSB. The wide side's cascode is sized for half the
+  tail current and starves when that side carries all of it. A sine near
   Nyquist puts nearly every top sample right after a bottom one, so the
-  model's SNDR falls to 22.3 dB at tt and 21.0 dB at ff_hot, below the
-  23.5 dB that the specification sets, and the whole trimmed transistor
-  converter gives 22.4 dB at tt, 24.8 dB at ss_cold and 21.9 dB at ff_hot on
-  a sine of 125 periods in 256 samples (`make sine` at 0469974, no
-  mismatch). Every
+  model's SNDR falls to 22.3 dB at tt and 21.0 dB at ff_hot, below the 23.5 dB
+  that the specification sets, and the whole trimmed transistor converter
+  gives 22.4 dB at tt, 24.8 dB at ss_cold and 21.9 dB at ff_hot on a sine of
+  125 periods in 256 samples (`make sine` at 0469974, no mismatch). Every
   wide-side cascode that removed the memory, and a higher vcas, raised the
-  kick of the far comparators on the shared inputs past the kickback_shift
-  row (doc/design_notes.rst). The model's memory term follows the previous
-  sample alone; the sine's path between samples also moves the inner
-  thresholds, which the model does not hold. On the same sine the model
-  gives 22.38, 25.45 and 20.97 dB, within 0.66 dB above and 0.92 dB below
-  the converter, because the step that measures the memory overstates the
-  outer comparators' memory by about as much; measured along the sine's
-  path instead, the memory put the model 1.2 to 2.2 dB above the converter
-  (doc/design_notes.rst).
+  kick of the far comparators on the shared inputs past the kickback_shift row
+  (doc/design_notes.rst). The model's memory term follows the previous sample
+  alone; the sine's path between samples also moves the inner thresholds,
+  which the model does not hold. On the same sine the model gives 22.38, 25.45
+  and 20.97 dB, within 0.66 dB above and 0.92 dB below the converter, because
+  the step that measures the memory overstates the outer comparators' memory
+  by about as much; measured along the sine's path instead, the memory put the
+  model 1.2 to 2.2 dB above the converter (doc/design_notes.rst).
 - The hot corners are the slowest. The bias holds the overdrive, so the tail
   current at 105 C is about half of that at -40 C. A 2 mV decision takes
   1.95 ns at ff_hot and up to 2.39 ns at the crossed corners with 105 C,
