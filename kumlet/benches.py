@@ -657,22 +657,32 @@ def block_figures(blocks, chosen):
 
 # MODEL SNDR
 
-def model_sndr():
-    _, _, folder = signoff_environment()
-    chosen = list(range(COMPARATORS))
-    blocks = model_blocks(chosen, extras=True)
+def corner_model(folder):
+    """Block runs at the corner, and the model's parameter file written from them in the folder."""
+    blocks = model_blocks(list(range(COMPARATORS)), extras=True)
     low, high = memory_of_every_comparator(blocks["memory"], blocks["thresholds"])
     real_model.write_parameters(folder / real_model.PARAMETERS, blocks["thresholds"], blocks["window"],
                                 low, high, MODEL_SEED)
-    sndr, codes = real_model.sine_sndr(folder)
-    (folder / "sine_codes.txt").write_text("".join(f"{code}\n" for code in codes))
-    block_figures(blocks, chosen)
+    return blocks
+
+
+def model_figures(blocks):
+    """The block runs' figures and the model parameters that they gave."""
+    block_figures(blocks, list(range(COMPARATORS)))
     for name, value in blocks["timing"].items():
         figure(name, value)
     figure("window_uv", blocks["window"] * 1e6)
     for index, (shift_low, shift_high) in blocks["memory"].items():
         figure(f"memory_low_lsb_{index + 1}", shift_low / LSB)
         figure(f"memory_high_lsb_{index + 1}", shift_high / LSB)
+
+
+def model_sndr():
+    _, _, folder = signoff_environment()
+    blocks = corner_model(folder)
+    sndr, codes = real_model.sine_sndr(folder)
+    (folder / "sine_codes.txt").write_text("".join(f"{code}\n" for code in codes))
+    model_figures(blocks)
     figure("cpu_s", cpu_seconds())
     figure("sndr_db", sndr)
 
@@ -696,7 +706,7 @@ def ramp_levels(centre):
     return levels, bracket, (start, start + count)
 
 
-def bracket_control(bracket, code, data_vectors):
+def bracket_control(bracket, code):
     """Control lines that read the two bracket codes and go on only if they straddle the transition.
 
     The stop at the bracket is the first breakpoint of the run, so `delete 1` removes it
@@ -774,7 +784,7 @@ def converter_deck(header, netlist, codes, levels, vdd, stop, data, check=None, 
         "cd $inputdir",
     ]
     if check is not None:
-        lines += bracket_control(*check, data)
+        lines += bracket_control(*check)
     lines += [
         "let vin = v(inp_src) - v(inn_src)",
         f"wrdata {data} clk vin dout0 dout1 dout2 dout3 vddd",
@@ -916,7 +926,9 @@ def model_check():
     if not errors:
         raise SpiceError("no ramp finished")
     figure("ramp_cycles", ramp_cycles)
-    figure("cpu_s_per_cycle", cpu_seconds() / (cycles + ramp_cycles))
+    if not any(ramp.stopped for ramp in ramps):
+        # a stopped run's cycles are not known, though its CPU is counted
+        figure("cpu_s_per_cycle", cpu_seconds() / (cycles + ramp_cycles))
     figure("cpu_s", cpu_seconds())
     figure("transition_error_lsb", max(errors) / LSB)
 
@@ -939,10 +951,7 @@ def converter_sine():
     """
     header, netlist, folder = signoff_environment()
     _, vdd = corner_conditions()
-    blocks = model_blocks(list(range(COMPARATORS)), extras=True)
-    low, high = memory_of_every_comparator(blocks["memory"], blocks["thresholds"])
-    real_model.write_parameters(folder / real_model.PARAMETERS, blocks["thresholds"], blocks["window"],
-                                low, high, MODEL_SEED)
+    blocks = corner_model(folder)
     samples = [float(value) for value in coherent_sine(SINE_SAMPLES, SINE_CYCLES, FULL_SCALE)]
     model_codes = real_model.run(folder, samples)
 
@@ -966,7 +975,7 @@ def converter_sine():
         raise SpiceError(f"the source lies {offset * 1e3:.1f} mV off the model's sample at a clk edge")
     (folder / "sine_codes.txt").write_text("".join(f"{level!r} {model} {transistor}\n"
                                                    for level, model, transistor in zip(samples, model_codes, codes)))
-    block_figures(blocks, list(range(COMPARATORS)))
+    model_figures(blocks)
     figure("source_offset_mv", offset * 1e3)
     figure("codes_differ", sum(1 for model, transistor in zip(model_codes, codes) if model != transistor))
     figure("model_sndr_db", sndr_db(model_codes, SINE_CYCLES))

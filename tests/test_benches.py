@@ -451,7 +451,7 @@ def test_ramp_window_after_its_two_ends():
 
 
 def test_bracket_control_reads_both_ends_and_goes_on_only_across_the_transition():
-    lines = benches.bracket_control((8, 9), 7, "ramp.txt")
+    lines = benches.bracket_control((8, 9), 7)
     reads = [line for line in lines if line.startswith("meas tran low0") or line.startswith("meas tran high0")]
     assert reads[0].endswith(f"at={benches.edge(10) + 1e-9:.6e}")     # sample 8 read two edges later
     assert reads[1].endswith(f"at={benches.edge(11) + 1e-9:.6e}")
