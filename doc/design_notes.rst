@@ -206,8 +206,9 @@ Far inputs starve the cascode (open)
    off their static values. model_sndr measures it at tt: after a cycle at
    -0.4 V, comparator 15 reads 1.66 to 1.69 LSB high and comparator 12 reads
    0.29 LSB high (input stepped 1.2 ns before the edge; the path of a sine
-   leaves less on the outer comparators, below). The cascodes are sized for half the tail current, and with
-   the input far from the threshold one side carries all of it. That
+   leaves less on the outer comparators, below). The cascodes are sized for
+   half the tail current, and with the input far from the threshold one side
+   carries all of it. That
    cascode's source falls to about 0.3 V, the wide input device goes into
    triode and the common source sinks to 0.2 V. When the input steps back,
    the wide device's gate also kicks the common source down by about 150 mV,
@@ -517,16 +518,14 @@ The sine's path between samples moves the thresholds (open)
    the bias lines settle for about 130 ns. Read again at tt, two clock edges
    after each sample as the conversion testbench reads its codes, that deck
    gives 14 and 1 at +397 mV and -394 mV, so the record is withdrawn; how it
-   was misread was not traced. What the array on the sine does show after
-   20 warm-up cycles (tt, no mismatch, every trim at mid-code, 256 samples,
-   one run outside CI):
-   a sine fit of its codes gives 22.1 dB, where the model with the same
-   thresholds and the path memory above gives 24.2 dB, the model with the
-   stepped memory 23.8 dB, and the ideal quantizer with those thresholds
-   25.9 dB. 69 of the 256 codes of the model differ from the transistors', by
-   one code each, most of them where the sine crosses a threshold at its full
-   slope of about 300 mV/ns. Bisected on the sine's own path through the
-   edge, comparators 7 to 10 read 0.31 to 0.44 LSB low on a rising crossing
+   was misread was not traced. The array alone on the first 256 samples of
+   the 2015/4096 sine, after 20 warm-up cycles (tt, no mismatch, every trim
+   at mid-code, one run outside CI), gives 22.1 dB by a sine fit of its
+   codes. make sine (above) compares the trimmed converter with the model on
+   one sine; most of the codes that differ lie where the sine crosses a
+   threshold at its full slope of about 300 mV/ns. Bisected on the sine's
+   own path through the edge (array probe outside CI, same conditions),
+   comparators 7 to 10 read 0.31 to 0.44 LSB low on a rising crossing
    and 0.36 to 0.56 LSB high on a falling one, and comparator 12 0.31 and
    0.56 LSB high. Part of this is a delay of 55 to 100 ps from the clock
    edge to the effective sampling instant, which for a common delay only
@@ -541,8 +540,8 @@ The sine's path between samples moves the thresholds (open)
    1.41 V (R2 38.8 um long), which lifts the pair's drains and keeps the wide
    device out of triode when it carries the whole tail current. The memory
    after -0.4 V fell to 0.34 LSB on comparator 15 and 0.19 LSB on comparator
-   12 (tt, same probe), and the array on the sine rose from 22.1 dB to
-   23.8 dB (same 256 samples). But kickback_shift at ss_cold rose from
+   12 (tt, same probe), and the array alone on the sine rose from 22.1 dB
+   to 23.8 dB (same 256 samples, sine fit). But kickback_shift at ss_cold rose from
    0.0625 LSB to 0.2375 LSB (kickback testbench, schematic), over the
    0.15 LSB limit, and the built-in thresholds fell by 29 mV (comparator 12)
    to 36 mV (comparator 15) at tt, so every pair would have to be sized
