@@ -5,12 +5,14 @@ Every testbench prints its own CPU seconds (`cpu_s`): the command testbenches
 count their Python driver and every process it starts (ngspice, Icarus,
 OpenROAD), and the decks report what ngspice's `rusage totalcputime` gives. A
 command testbench that fails prints its CPU as well. The table gives the sums
-of those lines over every run, planted-fault reruns included, of three
+of those lines over every run, planted-fault reruns included, of four
 `.ci/run` on clean clones on the same 8-core machine, with the runs of each
 configuration in parallel: 05b2544, whose model_check ran its converter ramps
 one after the other; 4e624bd, which ran them side by side and measured the
 kickback memory along a sine's path; and 756d7c8, which measures the memory
-after a step again and is the commit that the README's results come from.
+after a step again and is the commit that the README's results come from;
+and 44f8e98, the last commit, whose model testbenches share their set-up
+code and give the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -20,71 +22,85 @@ after a step again and is the commit that the README's results come from.
      - CPU in all, 05b2544 (s)
      - CPU in all, 4e624bd (s)
      - CPU in all, 756d7c8 (s)
+     - CPU in all, 44f8e98 (s)
    * - linearity (nine samples)
      - 9
      - 2232
      - 2714
      - 2106
+     - 2440
    * - model_check
      - 2
      - 1106
      - 1112
      - 1142
+     - 1201
    * - model_sndr
      - 3
      - 1278
      - 1086
      - 1192
+     - 1130
    * - conversion
      - 3
      - 974
      - 996
      - 1461
+     - 1012
    * - offset (thresholds 0 to 7, 30 samples each)
      - 240
      - 627
      - 630
      - 598
+     - 575
    * - trim
      - 6
      - 314
      - 278
      - 242
+     - 249
    * - kickback
      - 3
      - 289
      - 239
      - 201
+     - 218
    * - decision
      - 1
      - 156
      - 139
      - 97
+     - 144
    * - encoder_flow
      - 1
      - 151
      - 134
      - 189
+     - 134
    * - power
      - 1
      - 124
      - 142
      - 160
+     - 156
    * - encoder_bench, encoder_reset, startup, bias_loop, noise
      - 11
      - 10
      - 12
      - 19
+     - 12
    * - planted faults: model_check (trim bits crossed), encoder_bench, startup
      - 6
      - 436
      - 461
      - 507
+     - 434
    * - all
      - 286
      - 7704 (128.4 CPU-minutes)
      - 7948 (132.5 CPU-minutes)
      - 7915 (131.9 CPU-minutes)
+     - 7706 (128.4 CPU-minutes)
 
 The budget is 200 CPU-minutes, so that a 2-core machine finishes inside CI's
 120 minutes, and 30 minutes for the whole `.ci/run` on 8 cores. The runs
@@ -118,20 +134,26 @@ took:
      - 1116 s (18.6 minutes)
      - 951 s, 128 s
      - 129.9 CPU-minutes
+   * - 44f8e98
+     - this one
+     - 1093 s (18.2 minutes)
+     - 931 s, 128 s
+     - 128.4 CPU-minutes
 
 The 05b2544 run shared the machine with two to four single-thread ngspice
 runs of this work for about ten of its minutes, and the 756d7c8 run with the
-three of `make sine` for the whole of it; the 4e624bd and 5821087 runs had
-it to themselves. 5821087 has the testbenches of 756d7c8 and changes only
-documents, a docstring and the time allowed to a bench that no row uses.
+three of `make sine` for the whole of it; the 4e624bd, 5821087 and 44f8e98
+runs had it to themselves. 5821087 has the testbenches of 756d7c8 and
+changes only documents, a docstring and the time allowed to a bench that no
+row uses.
 The same testbenches vary by 10 to 20% in CPU from run to run
 (linearity above: 2106 to 2714 s for the same code). The CI that landed
 c2555f6, whose testbenches are those of 05b2544, took 2186 s on its own
 machine, 1.57 times this one's time, and the CI runs of this work on that
 kind of machine summed about 1.45 times the CPU (186.5 CPU-minutes for
 6faa08b, whose testbenches differ from 05b2544's only in a still input to
-the power testbench and the flow on one thread). Scaled so, 5821087
-would take about 29 minutes and 188 CPU-minutes there, at the
+the power testbench and the flow on one thread). Scaled so, 44f8e98
+would take about 29 minutes and 186 CPU-minutes there, at the
 wall-time budget and just under the CPU budget; that is an estimate, not a
 run.
 
