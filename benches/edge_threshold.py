@@ -3,10 +3,10 @@
 import sys
 
 from kumlet.array import Core, core_deck
-from kumlet.benches import MID_CODE, PROJECT, corner_conditions, cpu_seconds, far_from, figure, session_figures
 from kumlet.linearity import LSB
 from kumlet.search import SearchError, bisect
 from kumlet.spice import SpiceError, signoff_environment, simulator_init
+from kumlet.testbench import MID_CODE, PROJECT, corner_conditions, cpu_seconds, far_from, figure, session_figures
 
 RESOLUTION = 0.5e-3
 DECIDED_BEYOND = 10e-3   # a window this far from the threshold that took no decision voids the search

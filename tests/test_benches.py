@@ -3,12 +3,16 @@ import re
 
 import pytest
 
-from kumlet import array, benches
+from benches import model as model_bench
+from benches.kickback import swings, worst
+from benches.linearity import drift_record, settling
+from benches.offset import offset_level
+from kumlet import array, converter
 from kumlet.array import Core, Deck, Undecided, WarmUp, core_deck, core_node, edge, extracted, trim_bits
-from kumlet.benches import RESOLUTION, far_from, header_at, offset_level, select, settling, sizings, swings, worst
 from kumlet.linearity import LSB
 from kumlet.search import SearchError
 from kumlet.spice import ERROR, SpiceError
+from kumlet.testbench import RESOLUTION, far_from, header_at, select, sizings
 
 HEADER = """* tt
 .option seed=3
@@ -405,7 +409,7 @@ def test_window_from_two_decision_delays():
     def delay(overdrive):
         return fixed + tau * math.log(1 / overdrive)
 
-    window, found = benches.regeneration_window(8e-3, 0.5e-3, delay(8e-3), delay(0.5e-3), register)
+    window, found = model_bench.regeneration_window(8e-3, 0.5e-3, delay(8e-3), delay(0.5e-3), register)
     assert found == pytest.approx(tau, rel=1e-9)
     assert delay(window) == pytest.approx(register, abs=1e-15)
     assert window == pytest.approx(math.exp(-(register - fixed) / tau), rel=1e-9)
@@ -413,9 +417,9 @@ def test_window_from_two_decision_delays():
 
 def test_window_needs_a_slower_small_overdrive():
     with pytest.raises(ValueError):
-        benches.regeneration_window(8e-3, 0.5e-3, 1.2e-9, 1.1e-9, 2.2e-9)
+        model_bench.regeneration_window(8e-3, 0.5e-3, 1.2e-9, 1.1e-9, 2.2e-9)
     with pytest.raises(ValueError):
-        benches.regeneration_window(0.5e-3, 8e-3, 1.2e-9, 1.1e-9, 2.2e-9)
+        model_bench.regeneration_window(0.5e-3, 8e-3, 1.2e-9, 1.1e-9, 2.2e-9)
 
 
 def test_memory_of_every_comparator_from_two_measured():
@@ -423,7 +427,7 @@ def test_memory_of_every_comparator_from_two_measured():
     # comparator 12: 0.6 LSB after the low end (0.6 V away), 0.1 LSB after the high end (0.2 V away)
     # comparator 15: 1.5 LSB after the low end (0.75 V away), 0.2 LSB after the high end (0.05 V away)
     measured = {11: (0.030, 0.005), 14: (0.075, 0.010)}
-    low, high = benches.memory_of_every_comparator(measured, thresholds)
+    low, high = model_bench.memory_of_every_comparator(measured, thresholds)
     assert low[14] == pytest.approx(0.075) and high[14] == pytest.approx(0.010)
     assert low[11] == pytest.approx(0.030) and high[11] == pytest.approx(0.005)
     assert low[7] == 0 and high[7] == 0
@@ -438,23 +442,23 @@ def test_memory_of_every_comparator_from_two_measured():
 
 
 def test_ramp_window_after_its_two_ends():
-    levels, bracket, (start, end) = benches.ramp_levels(-0.05)
-    step = benches.RAMP_STEP
+    levels, bracket, (start, end) = model_bench.ramp_levels(-0.05)
+    step = model_bench.RAMP_STEP
     assert end - start == 31 and end == len(levels)
     window = levels[start:end]
     assert window[0] == pytest.approx(-0.05 - 0.015) and window[-1] == pytest.approx(-0.05 + 0.015)
     assert all(b - a == pytest.approx(step) for a, b in zip(window, window[1:]))
     assert [levels[index] for index in bracket] == [window[0], window[-1]]
-    assert bracket[0] == benches.RAMP_WARM_CYCLES and bracket[1] == bracket[0] + 1
+    assert bracket[0] == model_bench.RAMP_WARM_CYCLES and bracket[1] == bracket[0] + 1
     assert levels[start - 1] == pytest.approx(window[0] - step)
-    assert levels[:benches.RAMP_WARM_CYCLES] == [window[0] - step] * benches.RAMP_WARM_CYCLES
+    assert levels[:model_bench.RAMP_WARM_CYCLES] == [window[0] - step] * model_bench.RAMP_WARM_CYCLES
 
 
 def test_bracket_control_reads_both_ends_and_goes_on_only_across_the_transition():
-    lines = benches.bracket_control((8, 9), 7)
+    lines = converter.bracket_control((8, 9), 7)
     reads = [line for line in lines if line.startswith("meas tran low0") or line.startswith("meas tran high0")]
-    assert reads[0].endswith(f"at={benches.edge(10) + 1e-9:.6e}")     # sample 8 read two edges later
-    assert reads[1].endswith(f"at={benches.edge(11) + 1e-9:.6e}")
+    assert reads[0].endswith(f"at={edge(10) + 1e-9:.6e}")     # sample 8 read two edges later
+    assert reads[1].endswith(f"at={edge(11) + 1e-9:.6e}")
     assert "if (code_low lt 7) and (code_high ge 7)" in lines
     weights = [line for line in lines if line.startswith("let code_low")][0]
     assert "8 * (low3 gt low_vddd / 2)" in weights and "1 * (low0 gt low_vddd / 2)" in weights
@@ -463,59 +467,59 @@ def test_bracket_control_reads_both_ends_and_goes_on_only_across_the_transition(
 
 def test_drift_record_on_the_first_sample_only(monkeypatch):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    assert benches.drift_record() is True
+    assert drift_record() is True
     for seed, expected in (("1", True), ("0", True), ("2", False), ("3", False)):
         monkeypatch.setenv("SIGNOFF_SEED", seed)
-        assert benches.drift_record() is expected
+        assert drift_record() is expected
     monkeypatch.setenv("SIGNOFF_SEED", "one")
     with pytest.raises(SpiceError):
-        benches.drift_record()
+        drift_record()
 
 
 def test_transition_error_in_the_window_and_beyond_it():
     window = [0.001 * index for index in range(11)]
     model = [7] * 5 + [8] * 6              # model's transition at 4.5 mV
     inside = [7] * 7 + [8] * 4             # transistors' at 6.5 mV
-    modelled, measured, error = benches.transition_error(window, model, inside, 8)
+    modelled, measured, error = model_bench.transition_error(window, model, inside, 8)
     assert (modelled, measured, error) == pytest.approx((0.0045, 0.0065, 0.002))
     # swapped roles give the same difference
-    assert benches.transition_error(window, inside, model, 8)[2] == pytest.approx(0.002)
+    assert model_bench.transition_error(window, inside, model, 8)[2] == pytest.approx(0.002)
     # all below: the transistors' transition lies above the window, at least 5.5 mV away
-    modelled, measured, error = benches.transition_error(window, model, [7] * 11, 8)
+    modelled, measured, error = model_bench.transition_error(window, model, [7] * 11, 8)
     assert measured is None and error == pytest.approx(0.010 - 0.0045)
-    modelled, measured, error = benches.transition_error(window, model, [8] * 11, 8)
+    modelled, measured, error = model_bench.transition_error(window, model, [8] * 11, 8)
     assert measured is None and error == pytest.approx(0.0045)
     with pytest.raises(ValueError):
-        benches.transition_error(window, [7] * 11, inside, 8)
+        model_bench.transition_error(window, [7] * 11, inside, 8)
 
 
 def test_transition_error_from_the_window_ends_alone():
     window = [0.001 * index for index in range(11)]
     model = [7] * 5 + [8] * 6              # model's transition at 4.5 mV
-    modelled, measured, error = benches.transition_error(window, model, [7, 7], 8)
+    modelled, measured, error = model_bench.transition_error(window, model, [7, 7], 8)
     assert measured is None and error == pytest.approx(0.0055)
-    modelled, measured, error = benches.transition_error(window, model, [8, 9], 8)
+    modelled, measured, error = model_bench.transition_error(window, model, [8, 9], 8)
     assert measured is None and error == pytest.approx(0.0045)
     with pytest.raises(ValueError):       # ends across the transition need the whole ramp
-        benches.transition_error(window, model, [7, 8], 8)
+        model_bench.transition_error(window, model, [7, 8], 8)
 
 
 def test_sine_phase_puts_the_wanted_phase_at_the_time():
-    frequency, time = 125 / (256 * 4e-9), benches.edge(40)
-    degrees = benches.sine_phase_degrees(frequency, time, math.pi / 256)
+    frequency, time = 125 / (256 * 4e-9), edge(40)
+    degrees = converter.sine_phase_degrees(frequency, time, math.pi / 256)
     assert 0 <= degrees < 360
     phase_at_time = math.radians(degrees) + 2 * math.pi * frequency * time
     assert math.sin(phase_at_time) == pytest.approx(math.sin(math.pi / 256), abs=1e-9)
     assert math.cos(phase_at_time) == pytest.approx(math.cos(math.pi / 256), abs=1e-9)
     # a time half a period later flips the sign of the phase it needs
-    later = benches.sine_phase_degrees(frequency, time + 0.5 / frequency, math.pi / 256)
+    later = converter.sine_phase_degrees(frequency, time + 0.5 / frequency, math.pi / 256)
     assert (later - degrees) % 360 == pytest.approx(180)
     with pytest.raises(ValueError):
-        benches.sine_phase_degrees(0.0, time, 0.0)
+        converter.sine_phase_degrees(0.0, time, 0.0)
 
 
 def test_sine_sources_are_differential_about_the_common_mode():
-    plus, minus = benches.sine_sources((0.4, 1.2e8, 30.0))
+    plus, minus = converter.sine_sources((0.4, 1.2e8, 30.0))
     assert plus.startswith("Vinp inp_src 0 sin(0.9 0.2000000 ")
     assert minus.startswith("Vinn inn_src 0 sin(0.9 -0.2000000 ")
     assert plus.split()[-1] == minus.split()[-1] == "30.000000000)"

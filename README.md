@@ -203,8 +203,8 @@ into build/tables/. `make cosim` builds the encoder's co-simulation library.
 | layout/ | the gdstk script of comparator_edge |
 | rtl/ | the encoder, its co-simulation wrapper and the real-number model |
 | flow/ | the encoder's OpenROAD flow script, its configuration and constraints |
-| benches/ | ngspice testbenches, the command testbench of comparator_edge, and the SystemVerilog testbenches of the encoder and the model |
-| kumlet/ | Python: searches, linearity, ramp analysis, SNDR and transition levels, the model's runner, command testbenches, the flow's reports, the datasheet, crossed-corner tables, sizing tables |
+| benches/ | ngspice testbenches; the command testbenches, a file each (linearity, trim, offset, kickback, decision, edge_threshold) and one for the three model testbenches (model); the encoder's logic runs; the SystemVerilog testbenches of the encoder and the model |
+| kumlet/ | Python: searches, linearity, ramp analysis, SNDR and transition levels, the model's runner, what the command testbenches share (testbench) and the whole converter's deck (converter), the flow's reports, the datasheet, crossed-corner tables, sizing tables |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | crossings/ | the configuration of the crossed corners |
 | tests/ | unit tests, their cases and the planted faults |
