@@ -27,9 +27,13 @@ $(DEPS_STAMP): requirements.txt
 test: deps
 	$(PYTHON) -m pytest -q
 
-lint:
+# The model is linted with the include file of a nominal parameter set
+LINT_DIR := build/lint
+
+lint: deps
 	verilator --lint-only -Wall rtl/encoder.sv
-	verilator --lint-only -Wall --top-module kumlet_model rtl/kumlet_model.sv rtl/encoder.sv
+	$(PYTHON) -m kumlet.model tests/cases/encoder_nominal.params $(LINT_DIR)
+	verilator --lint-only -Wall -I$(LINT_DIR) --top-module kumlet_model rtl/kumlet_model.sv rtl/encoder.sv
 
 # Unit tests first, then every sign-off configuration whole
 check: all lint test signoff

@@ -1,4 +1,6 @@
-// Self-checking testbench of the encoder behind the converter model, on three parameter sets.
+// Self-checking testbench of the encoder behind the converter model, on one parameter set a run.
+// The set is the model's kumlet_model_parameters.svh on the include path, and +stimulus= names
+// the stimulus made for it: nominal, metastable or bubbles.
 `timescale 1ns / 1ps
 
 // CODE CHECK
@@ -80,41 +82,24 @@ module encoder_bench;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
 
-  real         vin_nominal = 0.0;
-  real         vin_metastable = 0.0;
-  real         vin_bubbles = 0.0;
-  logic [15:1] t_nominal, t_metastable, t_bubbles;
-  logic [3:0]  dout_nominal, dout_metastable, dout_bubbles;
+  real         vin = 0.0;
+  logic [15:1] t;
+  logic [3:0]  dout;
 
-  // MODELS
-  kumlet_model #(.PARAMETERS("tests/cases/encoder_nominal.params")) nominal (
+  typedef enum {NOMINAL, METASTABLE, BUBBLES} stimulus_t;
+  string     stimulus_name;
+  stimulus_t stimulus;
+
+  // MODEL AND CHECK
+  kumlet_model model (
       .clk  (clk),
       .rst_n(rst_n),
-      .vin  (vin_nominal),
-      .t    (t_nominal),
-      .dout (dout_nominal)
+      .vin  (vin),
+      .t    (t),
+      .dout (dout)
   );
 
-  kumlet_model #(.PARAMETERS("tests/cases/encoder_metastable.params")) metastable (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .vin  (vin_metastable),
-      .t    (t_metastable),
-      .dout (dout_metastable)
-  );
-
-  kumlet_model #(.PARAMETERS("tests/cases/encoder_bubbles.params")) bubbles (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .vin  (vin_bubbles),
-      .t    (t_bubbles),
-      .dout (dout_bubbles)
-  );
-
-  // CHECKS
-  encoder_check nominal_check (.clk(clk), .rst_n(rst_n), .t(t_nominal), .dout(dout_nominal));
-  encoder_check metastable_check (.clk(clk), .rst_n(rst_n), .t(t_metastable), .dout(dout_metastable));
-  encoder_check bubbles_check (.clk(clk), .rst_n(rst_n), .t(t_bubbles), .dout(dout_bubbles));
+  encoder_check check (.clk(clk), .rst_n(rst_n), .t(t), .dout(dout));
 
   // STIMULUS
   function automatic real uniform(real low, real high);
@@ -127,7 +112,7 @@ module encoder_bench;
     n -= RAMP_STEPS + 1;
     if (n <= RAMP_STEPS) return REACH - STEP * n;
     n -= RAMP_STEPS + 1;
-    if (n < SINE_SAMPLES) return nominal.full_scale * $sin(2.0 * PI * SINE_CYCLES * n / SINE_SAMPLES);
+    if (n < SINE_SAMPLES) return model.FULL_SCALE * $sin(2.0 * PI * SINE_CYCLES * n / SINE_SAMPLES);
     return uniform(-REACH, REACH);
   endfunction
 
@@ -135,7 +120,7 @@ module encoder_bench;
   function automatic real metastable_level();
     int k;
     k = $urandom_range(15, 1);
-    return metastable.threshold[k] + uniform(-metastable.window, metastable.window);
+    return model.threshold[k] + uniform(-model.WINDOW, model.WINDOW);
   endfunction
 
   // Ramps up and down, then random inputs, every other one between a swapped pair
@@ -150,7 +135,15 @@ module encoder_bench;
       1:       k = 8;
       default: k = 14;
     endcase
-    return uniform(bubbles.threshold[k + 1], bubbles.threshold[k]);
+    return uniform(model.threshold[k + 1], model.threshold[k]);
+  endfunction
+
+  function automatic real level(int n);
+    case (stimulus)
+      NOMINAL:    return nominal_level(n);
+      METASTABLE: return metastable_level();
+      default:    return bubbles_level(n);
+    endcase
   endfunction
 
   // CLOCK AND RESET
@@ -163,27 +156,25 @@ module encoder_bench;
 
   // Inputs change at the clk fall, halfway between sampling edges
   initial begin
-    int mismatches;
-    int samples_checked;
+    void'($value$plusargs("stimulus=%s", stimulus_name));
+    if (stimulus_name == "nominal") stimulus = NOMINAL;
+    else if (stimulus_name == "metastable") stimulus = METASTABLE;
+    else if (stimulus_name == "bubbles") stimulus = BUBBLES;
+    else $fatal(1, "+stimulus= must name nominal, metastable or bubbles");
 
     for (int n = 0; n < SAMPLES; n++) begin
       @(negedge clk);
-      vin_nominal = nominal_level(n);
-      vin_metastable = metastable_level();
-      vin_bubbles = bubbles_level(n);
+      vin = level(n);
     end
     repeat (3) @(negedge clk);
     #1;
 
-    if (metastable_check.bubbles == 0 || bubbles_check.bubbles == 0)
-      $fatal(1, "no bubble reached the encoder: %0d metastable, %0d from swapped thresholds",
-             metastable_check.bubbles, bubbles_check.bubbles);
+    if (stimulus != NOMINAL && check.bubbles == 0)
+      $fatal(1, "no bubble reached the encoder on the %s stimulus", stimulus_name);
 
-    mismatches = nominal_check.mismatches + metastable_check.mismatches + bubbles_check.mismatches;
-    samples_checked = nominal_check.samples + metastable_check.samples + bubbles_check.samples;
-    $display("bubbles_checked = %0d", nominal_check.bubbles + metastable_check.bubbles + bubbles_check.bubbles);
-    $display("mismatches = %0d", mismatches);
-    $display("samples_checked = %0d", samples_checked);
+    $display("bubbles_checked = %0d", check.bubbles);
+    $display("mismatches = %0d", check.mismatches);
+    $display("samples_checked = %0d", check.samples);
     $finish;
   end
 

@@ -11,8 +11,7 @@ module model_run;
   logic [15:1] t;
   logic [3:0]  dout;
 
-  // Icarus takes only a literal for a string parameter of an instance, so the model reads
-  // its default file, kumlet_model.params in the working folder.
+  // The model's parameters are the kumlet_model_parameters.svh on the include path
   kumlet_model model (
       .clk  (clk),
       .rst_n(rst_n),

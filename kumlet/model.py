@@ -1,14 +1,17 @@
+"""The real-number model of the converter: its parameters, checked and written as SystemVerilog, and its runs in Icarus."""
+
 import math
 import numbers
 import pathlib
 import subprocess
+import sys
 
 from kumlet.spectrum import CYCLES, FULL_SCALE, SAMPLES, coherent_sine, sndr_db
 from kumlet.transitions import CODES, transition_level
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = ("benches/model_run.sv", "rtl/kumlet_model.sv", "rtl/encoder.sv")
-PARAMETERS = "kumlet_model.params"   # the model's default file, read from the working folder
+PARAMETERS = "kumlet_model_parameters.svh"   # included by the model from its include path
 INPUTS = "inputs.txt"
 OUTPUT = "codes.txt"
 EXECUTABLE = "model_run.vvp"
@@ -51,37 +54,48 @@ def per_comparator(values, name):
 
 
 def write_parameters(path, thresholds, window, memory_low, memory_high, seed, full_scale=FULL_SCALE):
-    """Parameter file of the model: one "name value" line each, in volts except the seed.
+    """The model's include file: its parameters as SystemVerilog, in volts except the seed.
 
     memory_low[k] and memory_high[k] are the shifts of threshold k + 1 after a cycle
-    at the low and at the high end of the range.
+    at the low and at the high end of the range. Every value is checked here, because
+    the model takes the file as it stands.
     """
     levels = [_finite(value, "threshold") for value in thresholds]
     if len(levels) != COMPARATORS:
         raise ValueError(f"need {COMPARATORS} thresholds, got {len(levels)}")
     low = per_comparator(memory_low, "memory_low")
     high = per_comparator(memory_high, "memory_high")
-    scalars = {
-        "window": _finite(window, "window"),
-        "full_scale": _finite(full_scale, "full_scale"),
-    }
-    if scalars["window"] < 0:
+    window = _finite(window, "window")
+    full_scale = _finite(full_scale, "full_scale")
+    if window < 0:
         raise ValueError("window is negative")
-    if not all(-scalars["full_scale"] < level < scalars["full_scale"] for level in levels):
+    if not all(-full_scale < level < full_scale for level in levels):
         raise ValueError("a threshold is not inside the full scale")
     if isinstance(seed, bool) or not isinstance(seed, numbers.Integral):
         raise ValueError(f"seed {seed!r} is not an integer")
+    if not -2**31 <= seed < 2**31:
+        raise ValueError(f"seed {seed} does not fit in 32 bits")
 
-    lines = [f"threshold_{k} {level!r}" for k, level in enumerate(levels, 1)]
-    lines += [f"memory_low_{k} {value!r}" for k, value in enumerate(low, 1)]
-    lines += [f"memory_high_{k} {value!r}" for k, value in enumerate(high, 1)]
-    lines += [f"{name} {value!r}" for name, value in scalars.items()]
-    lines.append(f"seed {int(seed)}")
+    # repr gives the shortest text that reads back as the same double
+    def array(name, values, about):
+        items = [f"    {value!r}{',' if k < COMPARATORS else ''}  // {k}" for k, value in enumerate(values, 1)]
+        return [f"real {name} [1:{COMPARATORS}] = '{{  // {about}", *items, "};"]
+
+    lines = [
+        "// Parameters of the converter model, written by kumlet/model.py; volts except the seed",
+        f"localparam real FULL_SCALE = {full_scale!r};",
+        f"localparam real WINDOW = {window!r};",
+        f"localparam int SEED = {int(seed)};",
+        *array("threshold", levels, "after trim"),
+        *array("memory_low", low, "shift after a cycle at -FULL_SCALE"),
+        *array("memory_high", high, "shift after a cycle at +FULL_SCALE"),
+    ]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read_parameters(path):
-    """Parameters of a model file as keyword arguments of write_parameters."""
+    """Parameters of a hand-written parameter file, one "name value" line each, as keyword
+    arguments of write_parameters."""
     found = {}
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
         fields = line.split("#", 1)[0].split()
@@ -119,20 +133,20 @@ def read_parameters(path):
 def run(folder, inputs):
     """Code of each input sample, from the model compiled with Icarus into `folder`.
 
-    The folder must hold the parameter file kumlet_model.params.
+    The folder must hold the model's include file, kumlet_model_parameters.svh.
     """
     folder = pathlib.Path(folder)
     levels = [_finite(value, "input sample") for value in inputs]
     if not levels:
         raise ValueError("no input samples")
     if not (folder / PARAMETERS).is_file():
-        raise ModelError(f"{folder / PARAMETERS}: no parameter file")
+        raise ModelError(f"{folder / PARAMETERS}: no parameters")
 
     (folder / INPUTS).write_text("".join(f"{level!r}\n" for level in levels))
     output = folder / OUTPUT
     output.unlink(missing_ok=True)
     sources = [str(ROOT / source) for source in SOURCES]
-    _call(["iverilog", "-g2012", "-o", EXECUTABLE] + sources, folder)
+    _call(["iverilog", "-g2012", "-I", str(folder.resolve()), "-o", EXECUTABLE] + sources, folder)
     _call(["vvp", "-n", EXECUTABLE, f"+inputs={INPUTS}", f"+codes={OUTPUT}"], folder)
 
     if not output.is_file():
@@ -192,3 +206,25 @@ def ramp_transitions(folder, windows):
         levels.append(transition_level(inputs, codes[start:start + len(inputs)], code))
         start += len(inputs)
     return levels
+
+
+# INCLUDE FILE FROM A PARAMETER FILE
+def main(argv=None):
+    """python3 -m kumlet.model PARAMETER_FILE FOLDER writes the model's include file into the folder."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m kumlet.model PARAMETER_FILE FOLDER", file=sys.stderr)
+        return 2
+    source, folder = pathlib.Path(argv[0]), pathlib.Path(argv[1])
+    try:
+        parameters = read_parameters(source)
+        folder.mkdir(parents=True, exist_ok=True)
+        write_parameters(folder / PARAMETERS, **parameters)
+    except (OSError, ValueError) as error:
+        print(f"{source}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,5 +1,5 @@
 import pathlib
-import shutil
+import re
 
 import numpy as np
 import pytest
@@ -129,36 +129,75 @@ def test_ramp_window_without_its_transition_is_refused(tmp_path):
         model.ramp_transitions(prepare(tmp_path), windows)
 
 
-# PARAMETER FILE
-def test_parameters_read_back(tmp_path):
-    path = tmp_path / "round.params"
+# PARAMETERS
+def included_values(path):
+    """The values of the model's include file, by name, read back as Python numbers."""
+    text = path.read_text()
+    found = {name: float(value) for name, value in re.findall(r"localparam \w+ (\w+) = (\S+);", text)}
+    for name, body in re.findall(r"real (\w+) \[1:15\] = '\{[^\n]*\n(.*?)\n\};", text, re.S):
+        found[name] = [float(line.split("//")[0].strip().rstrip(",")) for line in body.splitlines()]
+    return found
+
+
+def test_include_holds_the_values_written(tmp_path):
+    path = tmp_path / model.PARAMETERS
     thresholds = [level + 0.001 * k for k, level in enumerate(IDEAL)]
     low = [0.001 * k for k in range(15)]
-    high = [-0.002 * k for k in range(15)]
-    model.write_parameters(path, thresholds, 0.002, low, high, 42, full_scale=0.41)
-    assert model.read_parameters(path) == {
-        "thresholds": thresholds, "window": 0.002, "memory_low": low, "memory_high": high,
-        "full_scale": 0.41, "seed": 42,
+    high = [-0.002 * k / 3 for k in range(15)]
+    model.write_parameters(path, thresholds, 9.406605447479118e-06, low, high, 42, full_scale=0.41)
+    assert included_values(path) == {
+        "FULL_SCALE": 0.41, "WINDOW": 9.406605447479118e-06, "SEED": 42,
+        "threshold": thresholds, "memory_low": low, "memory_high": high,
     }
+
+
+def test_parameter_file_reads_as_written():
+    assert model.read_parameters(CASES / "encoder_bubbles.params") == {
+        "thresholds": [-0.3, -0.35, -0.25, -0.2, -0.15, -0.1, -0.05, 0.05, 0.0, 0.1, 0.15, 0.2, 0.25, 0.35, 0.3],
+        "window": 0.0, "memory_low": [0.0] * 15, "memory_high": [0.0] * 15, "full_scale": 0.4, "seed": 3,
+    }
+
+
+def test_include_from_a_parameter_file(tmp_path):
+    assert model.main([str(CASES / "encoder_bubbles.params"), str(tmp_path)]) == 0
+    # pairs 1 and 2, 8 and 9, 14 and 15 swapped: the encoder corrects the bubbles
+    inputs = [-0.375 + 0.05 * code for code in range(16)]
+    assert model.run(tmp_path, inputs) == list(range(16))
 
 
 @pytest.mark.parametrize("arguments", [
     {"thresholds": IDEAL[:14]}, {"thresholds": IDEAL[:14] + [0.4]}, {"thresholds": IDEAL[:14] + [float("nan")]},
-    {"window": -0.001}, {"seed": 1.5}, {"seed": True}, {"memory_low": "x"}, {"memory_high": [0.0] * 14},
+    {"window": -0.001}, {"window": float("inf")}, {"seed": 1.5}, {"seed": True}, {"seed": 2**31},
+    {"memory_low": "x"}, {"memory_high": [0.0] * 14},
 ])
 def test_bad_parameters_are_not_written(tmp_path, arguments):
     values = {"thresholds": IDEAL, "window": 0.0, "memory_low": 0.0, "memory_high": 0.0, "seed": 1}
     values.update(arguments)
     with pytest.raises(ValueError):
         model.write_parameters(tmp_path / model.PARAMETERS, **values)
+    assert not (tmp_path / model.PARAMETERS).exists()
 
 
 @pytest.mark.parametrize("case", ["model_parameters_garbled.params", "model_parameters_missing.params"])
 def test_garbled_parameter_file_fails(tmp_path, case):
     with pytest.raises(ValueError):
         model.read_parameters(CASES / case)
-    shutil.copy(CASES / case, tmp_path / model.PARAMETERS)
-    with pytest.raises(model.ModelError, match="FATAL"):
+    assert model.main([str(CASES / case), str(tmp_path)]) == 1
+    with pytest.raises(model.ModelError, match="no parameters"):
+        model.run(tmp_path, [0.0, 0.1])
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: re.sub(r"(?m)^localparam real WINDOW = .*\n", "", text),
+    lambda text: text.replace("0.05,  // 9", "0.0x5,  // 9"),
+    lambda text: re.sub(r"(?m)^.*// 14\n", "", text, count=1),
+])
+def test_include_with_a_missing_or_garbled_parameter_fails(tmp_path, edit):
+    path = prepare(tmp_path) / model.PARAMETERS
+    text = path.read_text()
+    assert edit(text) != text
+    path.write_text(edit(text))
+    with pytest.raises(model.ModelError, match="iverilog"):
         model.run(tmp_path, [0.0, 0.1])
 
 

@@ -76,7 +76,9 @@ sample on each side of the threshold, from nothing at the threshold to the
 shift measured after a cycle at that end of the range. An input within the
 metastability window of a threshold gives a decision from a seeded draw. The
 fifteen decisions go to rtl/encoder.sv itself, clocked on the clk fall as
-reg_clk is in the circuit.
+reg_clk is in the circuit. Its parameters are an include file,
+kumlet_model_parameters.svh, that kumlet/model.py writes, after checking every
+value, into the folder where it compiles the model.
 
 The model's parameters come from block runs at the corner that signoff
 names. model_sndr runs the trim search at 27 C and 1.8 V, bisects every
@@ -183,9 +185,10 @@ make check      # unit tests, then signoff run on every configuration in signoff
 
 `make layout` draws comparator_edge into build/layout/. `make logic` runs
 the encoder's reset test and its self-checking testbench around the model in
-Icarus, and `make encoder-flow` takes the encoder through the stock OpenROAD
-flow on sky130hd into build/flow/ (the flow's own `make lvs` fails as
-installed and is left out). `make datasheet BUILD=... RUN=...` remakes the
+Icarus, once for each of three parameter sets of the model, and
+`make encoder-flow` takes the encoder through the stock OpenROAD flow on
+sky130hd into build/flow/ (the flow's own `make lvs` fails as installed and
+is left out). `make datasheet BUILD=... RUN=...` remakes the
 datasheet's table and curves from a finished sign-off run. `make crossings`
 runs each block's shortest testbench at the crossed corners, outside CI.
 `make sine` (SINE_CORNERS=tt by default) runs model_sndr's block runs, then
