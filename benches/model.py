@@ -4,6 +4,7 @@ the whole transistor converter. model_sndr, model_check and converter_sine share
 
 import argparse
 import math
+import numbers
 import subprocess
 import sys
 import time
@@ -36,7 +37,7 @@ WINDOW_HALF_WIDTH = 0.05 * LSB
 OVERDRIVES = (32e-3, 2e-3)
 WINDOW_STEPS = 4
 MODEL_SEED = 1
-MEMORY_MEASURED = (11, 14)     # comparators 12 and 15, four and seven LSB from mid-scale
+MEMORY_MEASURED = (11, 12, 13, 14)     # comparators 12 to 15, four to seven LSB from mid-scale
 MID_SCALE = (7, 8, 9)
 RAMP_STEP = 0.02 * LSB
 RAMP_HALF_WIDTH = 0.3 * LSB
@@ -143,6 +144,29 @@ def memory_shifts(core, codes, thresholds):
             for number, index in enumerate(MEMORY_MEASURED)}
 
 
+def memory_worst(measured, comparators=MEMORY_MEASURED):
+    """Largest magnitude of the measured shifts, over the comparators and both ends of the range.
+
+    measured maps a comparator's index to its shifts after a cycle at the low and at the
+    high end; each of the comparators must be there with two finite shifts.
+    """
+    if not comparators:
+        raise ValueError("no comparators to judge the memory of")
+    magnitudes = []
+    for index in comparators:
+        if index not in measured:
+            raise ValueError(f"no memory measured for comparator {index + 1}")
+        try:
+            low, high = measured[index]
+        except (TypeError, ValueError):
+            raise ValueError(f"comparator {index + 1}: need a shift at each end of the range") from None
+        for value in (low, high):
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise ValueError(f"comparator {index + 1}: shift {value!r} is not a finite number")
+            magnitudes.append(abs(value))
+    return max(magnitudes)
+
+
 def memory_of_every_comparator(measured, thresholds):
     """Shifts after a cycle at each end of the range for all fifteen, from the measured upper comparators.
 
@@ -180,8 +204,8 @@ def memory_of_every_comparator(measured, thresholds):
 def model_blocks(chosen, extras):
     """Trim codes at 27 C and 1.8 V and thresholds at the corner of the chosen comparators.
 
-    With extras, also the metastability window and the kickback memory of comparator 15.
-    The comparators left out keep mid-code and their targets.
+    With extras, also the metastability window of comparator 15 and the kickback memory
+    of comparators 12 to 15. The comparators left out keep mid-code and their targets.
     """
     header, netlist, folder = signoff_environment()
     temp, vdd = corner_conditions()
@@ -255,6 +279,7 @@ def model_figures(blocks):
     for index, (shift_low, shift_high) in blocks["memory"].items():
         figure(f"memory_low_lsb_{index + 1}", shift_low / LSB)
         figure(f"memory_high_lsb_{index + 1}", shift_high / LSB)
+    figure("memory_worst_lsb", memory_worst(blocks["memory"]) / LSB)
 
 
 def model_sndr():

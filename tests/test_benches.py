@@ -441,6 +441,55 @@ def test_memory_of_every_comparator_from_two_measured():
     assert low[3] == pytest.approx(-0.005) and high[3] == pytest.approx(-0.030)
 
 
+def test_memory_of_comparators_13_and_14_from_their_own_measurements():
+    thresholds = [(k - 8) * 0.05 for k in range(1, 16)]
+    measured = {11: (0.030, 0.005), 12: (0.050, 0.004), 13: (0.060, 0.003), 14: (0.075, 0.010)}
+    low, high = model_bench.memory_of_every_comparator(measured, thresholds)
+    for index, (shift_low, shift_high) in measured.items():
+        assert (low[index], high[index]) == pytest.approx((shift_low, shift_high))
+    # comparators 9 to 11 lie between comparator 8, which has none, and comparator 12
+    assert low[9] == pytest.approx(0.025 * 0.5) and high[9] == pytest.approx(0.025 / 2 * 0.3)
+    assert low[7] == 0 and high[7] == 0
+    # comparators 2 and 3 are the swapped copies of 14 and 13
+    assert low[1] == pytest.approx(-0.003) and high[1] == pytest.approx(-0.060)
+    assert low[2] == pytest.approx(-0.004) and high[2] == pytest.approx(-0.050)
+
+
+def test_memory_worst_is_the_largest_shift_of_either_sign():
+    measured = {11: (0.0144, 0.0006), 12: (0.0300, -0.0020), 13: (0.0570, 0.0027), 14: (0.0831, 0.0019)}
+    assert model_bench.memory_worst(measured) == pytest.approx(0.0831)
+
+
+@pytest.mark.parametrize("measured", [
+    {11: (0.01, -0.09), 12: (0.0, 0.0), 13: (0.0, 0.0), 14: (0.05, 0.02)},
+    {11: (-0.09, 0.01), 12: (0.0, 0.0), 13: (0.0, 0.0), 14: (0.05, 0.02)},
+    {14: (0.05, 0.02), 13: (0.0, 0.0), 12: (0.0, 0.0), 11: (0.01, -0.09)},
+    {11: (0.05, 0.02), 12: (0.0, 0.0), 13: (0.0, 0.0), 14: (0.01, -0.09)},
+    {11: (0.02, 0.05), 12: (0.0, 0.0), 13: (0.0, 0.0), 14: (-0.09, 0.01)},
+])
+def test_memory_worst_is_found_in_any_order(measured):
+    assert model_bench.memory_worst(measured) == pytest.approx(0.09)
+
+
+@pytest.mark.parametrize("measured", [
+    {11: (0.01, 0.02), 12: (0.01, 0.02), 14: (0.05, 0.02)},
+    {},
+    {11: (0.01, 0.02), 12: (0.01, 0.02), 13: (float("nan"), 0.0), 14: (0.05, 0.02)},
+    {11: (0.01, 0.02), 12: (0.01, 0.02), 13: ("x", 0.0), 14: (0.05, 0.02)},
+    {11: (0.01, 0.02), 12: (0.01, 0.02), 13: (0.01,), 14: (0.05, 0.02)},
+    {11: (0.01, 0.02), 12: (0.01, 0.02), 13: 0.01, 14: (0.05, 0.02)},
+    {11: (0.01, 0.02), 12: (0.01, 0.02), 13: (None, 0.0), 14: (0.05, 0.02)},
+])
+def test_memory_worst_refuses_a_missing_or_garbled_shift(measured):
+    with pytest.raises(ValueError):
+        model_bench.memory_worst(measured)
+
+
+def test_memory_worst_needs_comparators():
+    with pytest.raises(ValueError):
+        model_bench.memory_worst({11: (0.01, 0.02)}, comparators=())
+
+
 def test_ramp_window_after_its_two_ends():
     levels, bracket, (start, end) = model_bench.ramp_levels(-0.05)
     step = model_bench.RAMP_STEP

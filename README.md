@@ -84,10 +84,11 @@ The model's parameters come from block runs at the corner that signoff
 names. model_sndr runs the trim search at 27 C and 1.8 V, bisects every
 array-loaded comparator at the corner, times comparator 15 at 32 mV and
 2 mV of overdrive to find the overdrive below which it misses reg_clk, and
-bisects comparators 12 and 15 after a cycle at each end of the range. The
-memory of the other comparators is interpolated from those two over their
-distance from mid-scale, down to none at comparator 8, whose pair is
-symmetric, and comparators 1 to 7 take the memory of their mirror images.
+bisects comparators 12 to 15 after a cycle at each end of the range; the
+largest of those shifts is memory_worst_lsb. The memory of comparators 9 to
+11 is interpolated over their distance from mid-scale between comparator 8,
+whose pair is symmetric and which has none, and comparator 12, and
+comparators 1 to 7 take the memory of their mirror images.
 The model then converts 4096 samples of a full-scale sine at 2015/4096 of
 the clock. model_check trims comparators 7 to 9, bisects them at the corner
 and compares the model's three mid-scale transitions with those of the whole
@@ -138,6 +139,7 @@ same table with margins, and its curves.
 | search_settled_vcas (own) | ≤ 5 mV | 4.83 mV (2.45 to 4.83) | ss_cold sample 2 | schematic | met |
 | trim_reach (own) | ≤ 0 comparators | 0 | all nine samples | schematic | met |
 | decisions_taken (own) | ≤ 0 windows | 0 | all nine samples | schematic | met |
+| memory_shift (own) | ≤ 0.1 LSB | 1.66 LSB at tt (signoff sim at tt alone; the row is newer than the run above) | tt, comparator 15 after -0.4 V | schematic; comparator 15 extracted | open |
 | edge_threshold (own, signoff/comparator_edge.toml) | 280 to 420 mV | 355 mV at tt (344 at ss_cold to 368 at ff_hot) | all three | extracted | met |
 
 model_sndr measured, in the same run, comparator 15 reading 1.66 LSB (tt),
