@@ -22,7 +22,8 @@ Tail gate switch stalled at ss_cold
    gate drive less a body-affected threshold, so the tail gate crept up over
    the whole window and the comparator never decided. A transmission gate
    (lvt nfet and pfet) fixed it, and 1 um and 3 um gates still left the tail
-   0.5 ns short of vbias. The switch is 6 um on each side.
+   0.5 ns short of vbias. The switch later kicked the inputs (below), and the
+   tail gate now sits on vbias with no switch.
 
 Outermost threshold too slow
    The +7 LSB comparator with 20 fF of fixed capacitance on its narrow side
@@ -35,12 +36,13 @@ Thresholds set against an ideal reference
    The first sizings were found with an ideal 120 uA reference and an ideal
    clock. In the array with the real bias the thresholds moved by up to
    46 mV (0.9 LSB). Each sizing was then set by bisection on a single
-   comparator with the real bias and clock_gen, to (N x 50 + 3) mV at
-   mid-code.
+   comparator with the real bias and clock_gen. They are now bisected to
+   (N x 50 + 5) mV at mid-code, half a trim step above the middle of the range.
 
 Trim span too large
-   PMOS units of 0.84 um x 0.5 um gave a 4.4 LSB span. The unit length is now
-   set per sizing for a span near 2.85 LSB. A span well above 2.8 LSB forces
+   PMOS units of 0.84 um x 0.5 um gave a 4.4 LSB span. The units are now
+   0.42 um x 0.35 um with a fixed capacitor of their kind on each node, sized
+   for a span near 2.9 LSB. A span well above 2.8 LSB forces
    steps above 0.2 LSB, because the step shape (largest over mean) is 1.01 to
    1.1 here.
 
@@ -546,3 +548,35 @@ The sine's path between samples moves the thresholds (open)
    0.15 LSB limit, and the built-in thresholds fell by 29 mV (comparator 12)
    to 36 mV (comparator 15) at tt, so every pair would have to be sized
    again. vcas stays at 1.30 V.
+
+   A saturated stack, tried outside CI and not taken (branch of this work,
+   schematic runs at tt, ss_cold and ff_hot). The stack testbench measures
+   the rule directly: on the present comparator every pair device and
+   cascode of comparators 1, 8 and 15 ends 80 to 330 mV inside triode at
+   some point of a far-input cycle. The attempt:
+
+   - lvt cascodes of 8 x 6 um / 0.25 um for the whole tail current, on a
+     vcas of 1.35 to 1.37 V over the corners (R2 36.8 um; the PTAT drop then
+     cancels the Vbe slope, and the pair's margin cancels the thresholds of
+     cascode and pair, so a flat line serves every process);
+   - clamps of 4 x 6.5 um lvt on a second line vclamp, 0.12 to 0.17 V above
+     vcas (R2B 10.5 um between the two), so that the clamp level tracks the
+     drains;
+   - the latch triggered by lvt pfets whose gates are the integrating nodes.
+     An nfet latch on those nodes triggered only 40 to 100 mV above the clamp
+     level at ss_cold and barely regenerated (latch nodes stuck near 1.3 V).
+
+   The stack testbench gave 61, 83 and 83 mV at ss_cold, tt and ff_hot, the
+   memory of comparators 12 to 15 fell to 0.06 LSB at tt (model_sndr's block
+   runs), kickback_shift to 0.0125 LSB at every corner with the source
+   moving by under 2 mV, and the 2 mV decision took 1.43 ns at ss_cold and
+   1.17 ns at ff_hot. The pfet latch's switching raised the analog power to
+   4.15 mW at tt, and inner tails and pairs of 92/112 of their width brought
+   it to 3.61 mW. Two faults stopped it from being taken. The integrating
+   nodes gained about 50 fF of cascode, clamp and latch capacitance, so the
+   trim span fell from 2.9 to 1.1 to 1.4 LSB, and units of 0.92 to 1.3 um
+   with a 1.26 um fixed capacitor were needed. Worse, a single comparator
+   near its threshold decided non-monotonically over 0.1 LSB at tt and
+   0.35 LSB at ff_hot: the integrating nodes reach the clamp before the
+   latch resolves a small difference, and the clamp erases it. The latch
+   must resolve before the clamp, or the clamp must act after the latch.
