@@ -1,9 +1,10 @@
 Design review
 =============
 
-Three sets of findings are kept here: the first review, held before any
+Four sets of findings are kept here: the first review, held before any
 circuit was designed, a second set of cases worked later from the plan and the
-specification, and the review of the first cut, which reran its testbenches.
+specification, the review of the first cut, which reran its testbenches, and
+the review of the corners and model landings.
 The first two sets were not simulated when they were written. Each
 entry has its failing case, its severity, the fix and the test or run that
 covers it, with the figure that run gave. In the first two tables the figures
@@ -239,3 +240,109 @@ of results of the README, unless the entry names another run.
        degeneration.
      - `linearity` threshold_scale 0.980 to 0.988 at ss_cold and 1.030 to 1.038 at ff_hot at ss_cold and ff_hot; `trim`
        at each process as K3.
+
+Review of the corners and model landings
+----------------------------------------
+
+The first group (M) was found by reading the landed design and rerunning it
+with a probe deck of the far-input memory. The second group (RM) was found by
+hand in the revised plan's comparator stack. Every rule of both groups is now
+measured by a testbench. The fixes for M1, M2, RM1 to RM4 were tried on the
+schematic outside CI and are not in the landed comparator, because the trim
+span and the monotonic decision broke (design notes, far inputs starve the
+cascode), so those rows are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - M1
+     - Comparator 15 at its trip point: drains 0.36 V under regular-Vt
+       cascodes at half the tail, gates 1.075 V and 0.725 V, so the high-gate
+       device works in triode; after a cycle at -0.4 V the wide drain starts
+       the next cycle 70 mV low.
+     - high (sndr)
+     - Open. lvt cascodes for the whole tail on a flat vcas near 1.36 V kept
+       every device 61 mV or more from triode and the memory at 0.06 LSB, on
+       a stack not yet taken.
+     - `stack` prints the worst Vds - Vdsat of comparators 1, 8 and 15: -325
+       to -333 mV on the present stack (row stack_saturation, open);
+       `model_sndr` prints memory_worst_lsb over comparators 12 to 15
+       (row memory_shift, open).
+   * - M2
+     - Both integrating nodes fall to 0.46 V in every cycle, 0.1 V above
+       the drains, and the drains dip by 50 mV.
+     - medium (kickback, memory)
+     - Open. A vclamp line above vcas kept the cascodes saturated to the end
+       of evaluation on the tried stack.
+     - `stack` through precharge and evaluation.
+   * - M3
+     - trim_step 0.209 LSB at ff_hot: bow 1.054 times process spread 1.057
+       against 1.071; unequal units on the two nodes were not tried.
+     - medium (trim_step)
+     - Unequal units (0.92 um and 1.16 um) on the tried stack left 0.202 LSB
+       at ss_cold with a bow of 1.046 at both ends, which they do not cancel.
+     - `trim` prints step_bow and mean_step_lsb at each corner.
+   * - M4
+     - 3.857 mW of 4 mW leaves 0.14 mW for a fix.
+     - medium (analog_power)
+     - The tried stack's latch added 0.29 mW; inner tails and pairs at 92/112
+       gave 3.61 mW.
+     - `power` at tt.
+   * - M5
+     - Testbenches in one Python module, a model file half parser, notes
+       that no longer held, a 1,400-character open item.
+     - low
+     - Each command testbench is a file of benches/, the model reads a
+       SystemVerilog include that Python writes and checks, the notes were
+       corrected and each open item is one line.
+     - The move changed no figure of `trim` and `decision` at tt, and
+       `model_sndr` gave 22.299 dB before and after the include.
+   * - M6
+     - At ff, 1.62 V and -40 C the threshold follows the input two cycles
+       back and the decision testbench stops.
+     - medium (crossed corners)
+     - Open with M1.
+     - `make crossings`, decision testbench, to be run again on a saturated
+       stack.
+   * - RM1
+     - At ss_cold a latch triggered one lvt threshold below vdda leaves 65 mV
+       or less above a clamp that keeps the cascodes saturated.
+     - high (decision_time)
+     - Confirmed and worse in simulation: the nfet latch triggered 40 to
+       100 mV above the clamp and did not regenerate. A latch triggered by
+       pfets whose gates are the integrating nodes leaves 340 mV.
+     - `stack` prints trigger_room_1_mv and trigger_room_8_mv (413 and 430 mV
+       on the present, unclamped stack at ss_cold).
+   * - RM2
+     - A far comparator whose drain dips after its decision kicks the shared
+       inputs while comparator 15 integrates.
+     - high (kickback_shift)
+     - Clamps that hold the cascodes saturated to the end of evaluation; on
+       the tried stack the common source moved by under 2 mV.
+     - `kickback` at every corner on the extracted comparator_edge, with the
+       swings printed.
+   * - RM3
+     - The drain floor comes from the narrow device of comparator 15 at
+       1.125 V, not from the wide one.
+     - medium (memory)
+     - In simulation the wide device carrying the whole tail with its gate at
+       1.125 V set the floor, 25 to 30 mV above the narrow one.
+     - `stack` names the worst device and corner.
+   * - RM4
+     - A vcas replica at a whole tail current costs 0.24 mW.
+     - medium (analog_power)
+     - No replica: vcas and vclamp come from the PTAT current through two
+       resistors, 16 uA in all.
+     - `power` at tt.
+   * - RM5
+     - Bias and clock sections still spoke of switched tails.
+     - low
+     - The tail always conducts; the gap serves the precharge devices and
+       the latch.
+     - `kickback` prints the source swing.

@@ -101,7 +101,9 @@ transition lies outside, and then the other two are stopped.
 
 Every row of the specification and the project's own rows, from the
 `signoff run signoff/kumlet.toml` that `.ci/run` made on a clean clone of
-commit 756d7c8; its verdict is SIGNOFF OPEN. Corners are tt (27 C, 1.8 V),
+commit 756d7c8; its verdict is SIGNOFF OPEN. The sndr, memory_shift and
+stack_saturation rows come from the run of fa36a10, whose model_sndr measures
+comparators 13 and 14 too (every other figure of that run was the same). Corners are tt (27 C, 1.8 V),
 ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff,
 105 C, 1.98 V, low). "Schematic" means the schematic of every block with
 comparator 15 from the extraction of its drawn layout (capacitance only);
@@ -120,7 +122,7 @@ same table with margins, and its curves.
 | trim_step | ≤ 0.2 LSB | 0.209 LSB (0.191 to 0.209) | ff_hot, threshold 7 | schematic; threshold 7 extracted | open |
 | kickback_shift | ≤ 0.15 LSB | 0.0625 LSB (0.0125 to 0.0625) | tt | extracted | met |
 | decision_time | ≤ 1.6 ns | 1.243 ns | ss_cold | extracted | met |
-| sndr | ≥ 23.5 dB | 20.95 dB (20.95 to 25.26) | ff_hot; 22.30 dB at tt | model | open |
+| sndr | ≥ 23.5 dB | 22.36 dB (22.36 to 25.31) | tt; 22.58 dB at ff_hot | model | open |
 | sndr_stretch | ≥ 24.5 dB | 20.95 dB | ff_hot | model | stretch, missed |
 | model_agreement | ≤ 0.1 LSB | 0.04 LSB (0.02 to 0.04) | tt | model against schematic | met |
 | analog_power | ≤ 4 mW | 3.857 mW on the 2015/4096 sine | tt | schematic | met |
@@ -139,7 +141,8 @@ same table with margins, and its curves.
 | search_settled_vcas (own) | ≤ 5 mV | 4.83 mV (2.45 to 4.83) | ss_cold sample 2 | schematic | met |
 | trim_reach (own) | ≤ 0 comparators | 0 | all nine samples | schematic | met |
 | decisions_taken (own) | ≤ 0 windows | 0 | all nine samples | schematic | met |
-| memory_shift (own) | ≤ 0.1 LSB | 1.66 LSB at tt (signoff sim at tt alone; the row is newer than the run above) | tt, comparator 15 after -0.4 V | schematic; comparator 15 extracted | open |
+| memory_shift (own) | ≤ 0.1 LSB | 2.39 LSB (0.69 to 2.39), 1.66 LSB at tt | ff_hot, comparator 15 after -0.4 V | schematic; comparator 15 extracted | open |
+| stack_saturation (own) | ≥ 50 mV | -333 mV (-333 to -325) | ff_hot, comparator 15's wide device | schematic; comparator 15 extracted | open |
 | edge_threshold (own, signoff/comparator_edge.toml) | 280 to 420 mV | 355 mV at tt (344 at ss_cold to 368 at ff_hot) | all three | extracted | met |
 
 model_sndr measured, in the same run, comparator 15 reading 1.66 LSB (tt),
