@@ -44,12 +44,17 @@ simulates comparators.
   threshold 0.24 to 0.34 LSB. The wide side's cascode is sized for half the
   tail current and starves when that side carries all of it. A sine near
   Nyquist puts nearly every top sample right after a bottom one, so the
-  model's SNDR falls to 22.3 dB at tt and 21.0 dB at ff_hot, below the 23.5 dB
+  model's SNDR falls to 22.36 dB at tt and 22.58 dB at ff_hot, below the 23.5 dB
   that the specification sets, and the whole trimmed transistor converter
   gives 22.4 dB at tt, 24.8 dB at ss_cold and 21.9 dB at ff_hot on a sine of
   125 periods in 256 samples (`make sine` at 0469974, no mismatch). Every
   wide-side cascode that removed the memory, and a higher vcas, raised the
-  kick of the far comparators on the shared inputs past the kickback_shift row
+  kick of the far comparators on the shared inputs past the kickback_shift row.
+  The stack testbench shows every pair device and cascode of comparators 1, 8
+  and 15 leaving saturation by 325 to 333 mV. A saturated stack (lvt cascodes
+  for the whole tail, a clamp line above vcas, a pfet-triggered latch) held
+  61 mV or more and a memory of 0.06 LSB on the schematic, but was not taken,
+  because its trim span fell and it decided non-monotonically near threshold
   (doc/design_notes.rst). The model's memory term follows the previous sample
   alone; the sine's path between samples also moves the inner thresholds,
   which the model does not hold. On the same sine the model gives 22.38, 25.45
@@ -123,7 +128,7 @@ same table with margins, and its curves.
 | kickback_shift | ≤ 0.15 LSB | 0.0625 LSB (0.0125 to 0.0625) | tt | extracted | met |
 | decision_time | ≤ 1.6 ns | 1.243 ns | ss_cold | extracted | met |
 | sndr | ≥ 23.5 dB | 22.36 dB (22.36 to 25.31) | tt; 22.58 dB at ff_hot | model | open |
-| sndr_stretch | ≥ 24.5 dB | 20.95 dB | ff_hot | model | stretch, missed |
+| sndr_stretch | ≥ 24.5 dB | 22.36 dB | tt | model | stretch, missed |
 | model_agreement | ≤ 0.1 LSB | 0.04 LSB (0.02 to 0.04) | tt | model against schematic | met |
 | analog_power | ≤ 4 mW | 3.857 mW on the 2015/4096 sine | tt | schematic | met |
 | noise_stretch | ≤ 0.03 LSB | 0.0498 LSB (0.0174 to 0.0498), estimated from .noise | ff_hot | extracted | stretch, missed |
