@@ -1,5 +1,6 @@
 """Trim bank steps: the threshold at each of the 16 trim codes of one comparator alone, at 27 C and 1.8 V."""
 
+import math
 import sys
 
 from kumlet.array import TIMING_OPTIONS, Core, core_deck
@@ -16,6 +17,17 @@ TRIM_STEP = 20e-12
 END_HALF_WIDTH = 0.5 * LSB
 
 
+def step_figures(levels):
+    """Steps between the 16 code levels in LSB, their mean, and the largest over the mean (the bow)."""
+    if len(levels) != 16 or not all(math.isfinite(level) for level in levels):
+        raise ValueError(f"need 16 finite trim levels, got {levels!r}")
+    steps = [(levels[code + 1] - levels[code]) / LSB for code in range(15)]
+    mean = (levels[15] - levels[0]) / LSB / 15
+    if not mean > 0:
+        raise ValueError(f"trim levels do not rise: mean step {mean:.4g} LSB")
+    return steps, mean, max(steps) / mean
+
+
 def trim():
     header, netlist, folder = signoff_environment()
     number = threshold_index()
@@ -29,11 +41,11 @@ def trim():
     finally:
         core.close()
 
-    steps = [(levels[code + 1] - levels[code]) / LSB for code in range(15)]
+    steps, mean, bow = step_figures(levels)
     for code, step in enumerate(steps, 1):
         figure(f"step_{code}_lsb", step)
-    mean = (levels[15] - levels[0]) / LSB / 15
-    figure("step_shape", max(steps) / mean)
+    figure("step_bow", bow)
+    figure("mean_step_lsb", mean)
     figure("code8_error_lsb", (levels[MID_CODE] - number * LSB) / LSB)
     session_figures([core], far_from(core.undecided, lambda event: [levels[event.code]]))
     figure("cpu_s", cpu_seconds())

@@ -14,7 +14,7 @@ FIGURES = {
     "clock_phases": ("pre_rise_ns", "gap_fall_ps", "capture_gap_ps", "pre_slope_ps"),
     "decision": ("time_ns", "tail_headroom_mv", "threshold_mv"),
     "offset": ("error_lsb",),
-    "trim": ("span_lsb", "step_lsb", "step_shape"),
+    "trim": ("span_lsb", "step_lsb", "step_bow"),
 }
 
 

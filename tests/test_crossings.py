@@ -12,7 +12,7 @@ def test_figures_read_name_value_lines(tmp_path):
 def test_table_marks_a_missing_figure(tmp_path):
     run = tmp_path / "sf_threshold_7.0"
     run.mkdir()
-    (run / "command.log").write_text("span_lsb = 2.9\nstep_shape = 1.02\n")
+    (run / "command.log").write_text("span_lsb = 2.9\nstep_bow = 1.02\n")
     text = table("trim", [run])
     assert "sf_threshold_7.0" in text
     assert "2.9" in text
