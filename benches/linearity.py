@@ -96,6 +96,7 @@ def linearity():
         figure("terminal_drift_step_lsb", largest_neighbour_step(line_drift) / LSB)
     for k in range(15):
         figure(f"trim_code_{k + 1}", trim.codes[k])
+        figure(f"threshold_mv_{k + 1}", corner[k] * 1e3)
         figure(f"error_lsb_{k + 1}", (corner[k] - targets[k]) / LSB)
         if record:
             figure(f"residual_lsb_{k + 1}", (trimmed[k] - targets[k]) / LSB)
