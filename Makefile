@@ -63,7 +63,7 @@ blocks: all
 
 # Each block's shortest testbench at the crossed corners, outside CI. The tables go to
 # build/crossings.rst; doc/crossings.rst records them with what failed.
-CROSSINGS := ss_cold_1v98,ss_hot_1v62,ff_hot_1v62,ff_cold_1v98,sf,fs,ss_cold_passives_low,ff_hot_passives_high
+CROSSINGS := ss_cold_1v98,ss_hot_1v62,ff_hot_1v62,ff_cold_1v98,ff_cold_1v62,sf,fs,ss_cold_passives_low,ff_hot_passives_high
 
 crossings: all
 	-$(SIGNOFF) sim crossings/kumlet.toml startup --corner $(CROSSINGS)
