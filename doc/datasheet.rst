@@ -148,6 +148,46 @@ codes that the trim search of the linearity testbench finds so, held at
 every corner. The sign-off corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.62 V, resistors and capacitors high) and ff_hot (ff, 105 C, 1.98 V, low).
 
+Analog supply power
+~~~~~~~~~~~~~~~~~~~
+
+The row holds the analog power at tt only. The bias holds the comparators'
+overdrive, so their tail current, and with it the power, rises at the cold
+corners. We ran the power testbench (whole converter, full-scale sine at
+2015/4096 of the clock, comparator 15 from its extracted layout) with
+`signoff sim` at a9af9f8, whose circuits are those of the results table:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Corner or crossing
+     - Analog power
+   * - tt (27 C, 1.8 V)
+     - 3.857 mW
+   * - ss_cold (ss, -40 C, 1.62 V)
+     - 4.364 mW
+   * - ff_hot (ff, 105 C, 1.98 V)
+     - 3.777 mW
+   * - ss, -40 C, 1.98 V
+     - 5.634 mW
+   * - ss, 105 C, 1.62 V
+     - 2.303 mW
+   * - ff, 105 C, 1.62 V
+     - 2.769 mW
+   * - ff, -40 C, 1.98 V
+     - 6.572 mW
+   * - ff, -40 C, 1.62 V
+     - 5.138 mW
+   * - sf, 27 C, 1.8 V
+     - 3.666 mW
+   * - fs, 27 C, 1.8 V
+     - 4.008 mW
+   * - ss_cold with low resistors and capacitors
+     - 4.611 mW
+   * - ff_hot with high resistors and capacitors
+     - 3.424 mW
+
 Results
 -------
 
