@@ -3,8 +3,9 @@ Crossed corners
 
 The three locked corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V, 105 C) leave out
 combinations that the specification's ranges allow. `make crossings` runs each
-block's shortest testbench once, outside CI, at eight more corners that
-crossings/kumlet.toml defines:
+block's shortest testbench once, outside CI, at the further corners that
+crossings/kumlet.toml defines. The tables below come from a run over the first
+eight; the ninth, ff_cold_1v62, was added later and run alone (below).
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +33,11 @@ crossings/kumlet.toml defines:
    * - ff_cold_1v98
      - ff
      - 1.98 V
+     - -40 C
+     - low
+   * - ff_cold_1v62
+     - ff
+     - 1.62 V
      - -40 C
      - low
    * - sf
@@ -93,6 +99,12 @@ What failed
   built in at mid-code, while threshold 0 stays within 0.11 LSB. The trim is
   found at 27 C and 1.8 V and held, so this is drift that the linearity rows
   would see at those crossings; the linearity testbench was not run there.
+
+- decision at ff_cold_1v62 (`signoff sim` at a9af9f8): the testbench stops
+  with "comparator 15 missed a +2 mV overdrive". Its threshold follows the
+  input two cycles back, the far-input memory of the present stack, so a
+  bisection there does not converge. Listed in signoff/pending with the
+  memory.
 
 What held: bias start-up (8.2 to 11.0 us against 20 us), the clock phases
 (every gap positive, 71.7 to 173.1 ps on the fall), and the tail of the
