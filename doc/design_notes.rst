@@ -549,34 +549,54 @@ The sine's path between samples moves the thresholds (open)
    to 36 mV (comparator 15) at tt, so every pair would have to be sized
    again. vcas stays at 1.30 V.
 
-   A saturated stack, tried outside CI and not taken (branch of this work,
-   schematic runs at tt, ss_cold and ff_hot). The stack testbench measures
+   A saturated stack, tried outside CI and not taken (schematic runs, and
+   comparator_edge drawn again and extracted). The stack testbench measures
    the rule directly: on the present comparator every pair device and
    cascode of comparators 1, 8 and 15 ends 80 to 330 mV inside triode at
    some point of a far-input cycle. The attempt:
 
    - lvt cascodes of 8 x 6 um / 0.25 um for the whole tail current, on a
-     vcas of 1.35 to 1.37 V over the corners (R2 36.8 um; the PTAT drop then
-     cancels the Vbe slope, and the pair's margin cancels the thresholds of
-     cascode and pair, so a flat line serves every process);
-   - clamps of 4 x 6.5 um lvt on a second line vclamp, 0.12 to 0.17 V above
-     vcas (R2B 10.5 um between the two), so that the clamp level tracks the
+     vcas of 1.37 to 1.42 V over the corners (R2 38.8 um; the PTAT drop then
+     nearly cancels the Vbe slope, and the pair's margin cancels the
+     thresholds of cascode and pair, so a flat line serves every process);
+   - clamps of 4 x 8 um lvt on a second line vclamp, 0.11 to 0.16 V above
+     vcas (R2B 9.5 um between the two), so that the clamp level tracks the
      drains;
-   - the latch triggered by lvt pfets whose gates are the integrating nodes.
-     An nfet latch on those nodes triggered only 40 to 100 mV above the clamp
-     level at ss_cold and barely regenerated (latch nodes stuck near 1.3 V).
+   - a latch triggered by lvt pfets (2 x 3 um / 0.35 um) whose gates are the
+     integrating nodes, with pfet-sourced cross-coupled inverters whose nodes
+     are reset low, an equalizer on the pfet sources, and the SR latch as a
+     NAND pair behind inverters. An nfet latch on the integrating nodes
+     triggered only 40 to 100 mV above the clamp level at ss_cold and did
+     not regenerate (latch nodes stuck near 1.3 V);
+   - inner tails and pairs at 92/112 of their width, because the pfet latch
+     raised the analog power to 4.15 mW at tt (3.67 mW after).
 
-   The stack testbench gave 61, 83 and 83 mV at ss_cold, tt and ff_hot, the
-   memory of comparators 12 to 15 fell to 0.06 LSB at tt (model_sndr's block
-   runs), kickback_shift to 0.0125 LSB at every corner with the source
-   moving by under 2 mV, and the 2 mV decision took 1.43 ns at ss_cold and
-   1.17 ns at ff_hot. The pfet latch's switching raised the analog power to
-   4.15 mW at tt, and inner tails and pairs of 92/112 of their width brought
-   it to 3.61 mW. Two faults stopped it from being taken. The integrating
-   nodes gained about 50 fF of cascode, clamp and latch capacitance, so the
-   trim span fell from 2.9 to 1.1 to 1.4 LSB, and units of 0.92 to 1.3 um
-   with a 1.26 um fixed capacitor were needed. Worse, a single comparator
-   near its threshold decided non-monotonically over 0.1 LSB at tt and
-   0.35 LSB at ff_hot: the integrating nodes reach the clamp before the
-   latch resolves a small difference, and the clamp erases it. The latch
-   must resolve before the clamp, or the clamp must act after the latch.
+   The stack testbench gave 60, 81 and 94 mV at ss_cold, tt and ff_hot with
+   comparator 15 extracted, kickback_shift fell to 0.0125 to 0.0375 LSB with
+   the common source moving by under 2 mV, and on the schematic the memory of
+   comparators 12 to 15 fell to 0.04 LSB at tt and ss_cold (0.11 LSB at
+   ff_hot) and the model's SNDR rose to 25.2, 25.5 and 24.2 dB. Four faults
+   were found on the way:
+
+   - The integrating nodes gained about 50 fF of cascode, clamp and latch
+     capacitance, so the trim span fell from 2.9 to 1.1 to 1.4 LSB. Units of
+     0.92 to 1.3 um with a 1.26 um fixed capacitor brought it back on the
+     schematic, but the drawn comparator adds 10.6 fF of wire on each
+     integrating node, and its span at ff_hot was 2.37 LSB.
+   - With the search's 200 ps step limit the new latch decided
+     non-monotonically over 0.4 LSB near the +7 LSB threshold at tt and
+     ff_hot, at any reltol; 100 ps and 50 ps gave the clean transition of a
+     20 ps run. The fault was the simulation, not the circuit.
+   - Driven directly from the latch nodes, the NOR pair of the SR latch moved
+     the threshold by 4.5 mV with the last decision at ss_cold; behind
+     inverters and as a NAND pair, 3 mV.
+   - The drawn latch nodes carry 7.7 fF of wire each, 2 fF of it to each
+     other, and the 2 mV decision at ss_cold took 2.1 ns: the latch pfets at
+     ss_cold, -40 C pass only about 7 uA once both latch nodes sit near
+     0.55 V, below the nfets' threshold. Weak precharge pfets (1 um) held the
+     integrating nodes 0.3 V nearer the trigger and cut it to 1.45 ns, but
+     that drop is R times C of each node, so it cancels part of every trim
+     step (span 0.5 to 0.85 LSB) and it raised the memory at ss_cold to
+     1.36 LSB. The precharge level must be set without depending on the
+     node's own capacitance, or the latch must start regenerating from the
+     x nodes' difference before the clamp.
