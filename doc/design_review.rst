@@ -267,9 +267,10 @@ cascode), so those rows are open.
        device works in triode; after a cycle at -0.4 V the wide drain starts
        the next cycle 70 mV low.
      - high (sndr)
-     - Open. lvt cascodes for the whole tail on a flat vcas near 1.36 V kept
-       every device 61 mV or more from triode and the memory at 0.06 LSB, on
-       a stack not yet taken.
+     - Open. lvt cascodes for the whole tail on a flat vcas near 1.40 V kept
+       every device 60 mV or more from triode and the memory at 0.04 LSB at
+       tt, on a stack not taken because its decision and trim broke (design
+       notes).
      - `stack` prints the worst Vds - Vdsat of comparators 1, 8 and 15: -325
        to -333 mV on the present stack (row stack_saturation, open);
        `model_sndr` prints memory_worst_lsb over comparators 12 to 15
@@ -286,13 +287,15 @@ cascode), so those rows are open.
        against 1.071; unequal units on the two nodes were not tried.
      - medium (trim_step)
      - Unequal units (0.92 um and 1.16 um) on the tried stack left 0.202 LSB
-       at ss_cold with a bow of 1.046 at both ends, which they do not cancel.
+       at ss_cold with a bow of 1.046 at both ends, which they do not cancel;
+       on the present stack the trim is unchanged (0.209 LSB, open).
      - `trim` prints step_bow and mean_step_lsb at each corner.
    * - M4
      - 3.857 mW of 4 mW leaves 0.14 mW for a fix.
      - medium (analog_power)
      - The tried stack's latch added 0.29 mW; inner tails and pairs at 92/112
-       gave 3.61 mW.
+       gave 3.67 mW. The datasheet states the power at every corner and
+       crossing (up to 6.57 mW at ff, -40 C, 1.98 V).
      - `power` at tt.
    * - M5
      - Testbenches in one Python module, a model file half parser, notes
@@ -308,15 +311,15 @@ cascode), so those rows are open.
        back and the decision testbench stops.
      - medium (crossed corners)
      - Open with M1.
-     - `make crossings`, decision testbench, to be run again on a saturated
-       stack.
+     - `make crossings` holds the crossing; its decision testbench stops
+       there (open).
    * - RM1
      - At ss_cold a latch triggered one lvt threshold below vdda leaves 65 mV
        or less above a clamp that keeps the cascodes saturated.
      - high (decision_time)
      - Confirmed and worse in simulation: the nfet latch triggered 40 to
        100 mV above the clamp and did not regenerate. A latch triggered by
-       pfets whose gates are the integrating nodes leaves 340 mV.
+       pfets whose gates are the integrating nodes leaves 315 to 335 mV.
      - `stack` prints trigger_room_1_mv and trigger_room_8_mv (413 and 430 mV
        on the present, unclamped stack at ss_cold).
    * - RM2
