@@ -37,41 +37,6 @@ is drawn with a gdstk script, with a common-centroid input pair, and its
 extraction stands in position 15 of the array in every testbench that
 simulates comparators.
 
-## Known weaknesses
-
-- Memory of a far input. After a cycle at -0.4 V the +7 LSB threshold reads
-  1.7 LSB high at tt, 0.7 LSB at ss_cold and 2.3 LSB at ff_hot, and the +4 LSB
-  threshold 0.24 to 0.34 LSB. The wide side's cascode is sized for half the
-  tail current and starves when that side carries all of it. A sine near
-  Nyquist puts nearly every top sample right after a bottom one, so the
-  model's SNDR falls to 22.36 dB at tt and 22.58 dB at ff_hot, below the 23.5 dB
-  that the specification sets, and the whole trimmed transistor converter
-  gives 22.4 dB at tt, 24.8 dB at ss_cold and 21.9 dB at ff_hot on a sine of
-  125 periods in 256 samples (`make sine` at 0469974, no mismatch). Every
-  wide-side cascode that removed the memory, and a higher vcas, raised the
-  kick of the far comparators on the shared inputs past the kickback_shift row.
-  The stack testbench shows every pair device and cascode of comparators 1, 8
-  and 15 leaving saturation by 325 to 333 mV. A saturated stack (lvt cascodes
-  for the whole tail, a clamp line above vcas, a pfet-triggered latch) held
-  61 mV or more and a memory of 0.06 LSB on the schematic, but was not taken,
-  because its trim span fell and it decided non-monotonically near threshold
-  (doc/design_notes.rst). The model's memory term follows the previous sample
-  alone; the sine's path between samples also moves the inner thresholds,
-  which the model does not hold. On the same sine the model gives 22.38, 25.45
-  and 20.97 dB, within 0.66 dB above and 0.92 dB below the converter, because
-  the step that measures the memory overstates the outer comparators' memory
-  by about as much; measured along the sine's path instead, the memory put the
-  model 1.2 to 2.2 dB above the converter (doc/design_notes.rst).
-- The hot corners are the slowest. The bias holds the overdrive, so the tail
-  current at 105 C is about half of that at -40 C. A 2 mV decision takes
-  1.95 ns at ff_hot and up to 2.39 ns at the crossed corners with 105 C,
-  against 1.6 ns that the specification sets at ss_cold. A comparator that
-  has not decided when precharge starts repeats its last decision.
-- trim_step: at threshold 7 the largest step is 0.209 LSB at ff, because the
-  mean step spreads by 5.7% from ss to ff and the steps bow at the ends. At
-  the skewed processes the span falls to 2.59 LSB (sf) and the step rises
-  to 0.213 LSB (fs).
-
 ## Model
 
 rtl/kumlet_model.sv is a real-number model of the converter. At each rising
@@ -150,9 +115,8 @@ same table with margins, and its curves.
 | stack_saturation (own) | ≥ 50 mV | -333 mV (-333 to -325) | ff_hot, comparator 15's wide device | schematic; comparator 15 extracted | open |
 | edge_threshold (own, signoff/comparator_edge.toml) | 280 to 420 mV | 355 mV at tt (344 at ss_cold to 368 at ff_hot) | all three | extracted | met |
 
-model_sndr measured, in the same run, comparator 15 reading 1.66 LSB (tt),
-0.69 LSB (ss_cold) and 2.34 LSB (ff_hot) high after a cycle at -0.4 V, and
-comparator 12 0.24 to 0.34 LSB. Its metastability window came out at 9 uV
+model_sndr measured, in the same run, comparators 12 to 14 reading 0.31 to
+0.84 LSB high at tt after a cycle at -0.4 V. Its metastability window came out at 9 uV
 (tt), 3 uV (ss_cold) and 135 uV (ff_hot), an extrapolation of the latch's
 regeneration that is known only roughly and stays under 0.003 LSB. The
 linearity testbench also prints, for its first sample at each corner, each
@@ -171,6 +135,34 @@ model_agreement (a transition outside its window, at least 0.29 LSB from the
 model), and the bubble correction reading the wrong neighbour by
 encoder_bench. The crossed corners are recorded in doc/crossings.rst, and CPU
 times in doc/cpu_times.rst.
+
+## Known weaknesses
+
+- Memory of a far input (memory_shift and stack_saturation above). The
+  high-gate device of each skewed pair works in triode under regular-Vt
+  cascodes sized for half the tail current, and after a cycle at the far end
+  of the range the wide side's drain starts the next cycle low. A sine near
+  Nyquist puts nearly every top sample right after a bottom one, so the model
+  misses the sndr row, and the whole trimmed transistor converter gives
+  22.4 dB at tt, 24.8 dB at ss_cold and 21.9 dB at ff_hot on a sine of 125
+  periods in 256 samples (`make sine` at 0469974, no mismatch). Every
+  wide-side cascode that removed the memory, and a higher vcas, raised the
+  kick of the far comparators on the shared inputs past the kickback_shift
+  row. A saturated stack (lvt cascodes for the whole tail, a clamp line above
+  vcas, a pfet-triggered latch) met the stack and memory rules and the sndr
+  row on the schematic, but was not taken: drawn, its 2 mV decision took
+  2.1 ns at ss_cold and its trim span fell to 2.37 LSB
+  (doc/design_notes.rst). The model's memory term follows the previous sample
+  alone; the sine's path between samples also moves the inner thresholds,
+  which the model does not hold.
+- The hot corners are the slowest. The bias holds the overdrive, so the tail
+  current at 105 C is about half of that at -40 C. A 2 mV decision takes
+  1.95 ns at ff_hot and up to 2.39 ns at the crossed corners with 105 C,
+  against 1.6 ns that the specification sets at ss_cold. A comparator that
+  has not decided when precharge starts repeats its last decision.
+- trim_step: at threshold 7 the steps bow at the ends and the mean step
+  spreads by 5.7% from ss to ff. At the skewed processes the span falls to
+  2.59 LSB (sf) and the step rises to 0.213 LSB (fs).
 
 ## Tools
 
