@@ -597,6 +597,10 @@ The sine's path between samples moves the thresholds (open)
      integrating nodes 0.3 V nearer the trigger and cut it to 1.45 ns, but
      that drop is R times C of each node, so it cancels part of every trim
      step (span 0.5 to 0.85 LSB) and it raised the memory at ss_cold to
-     1.36 LSB. The precharge level must be set without depending on the
-     node's own capacitance, or the latch must start regenerating from the
-     x nodes' difference before the clamp.
+     1.36 LSB. Native nfets (nfet_03v3_nvt, 1 um / 0.5 um) in place of the
+     old latch's lvt nfets took 1.34 ns at ss_cold on the schematic (1.60 ns
+     with the drawn wiring added as capacitors), but did not decide at
+     ff_hot, where their threshold is too low to let the losing latch node
+     rise. The precharge level must be set without depending on the node's
+     own capacitance, or the latch must start regenerating from the x nodes'
+     difference before the clamp.
