@@ -9,14 +9,15 @@ of those lines over every run, planted-fault reruns included, of five
 `.ci/run` on clean clones on the same 8-core machine, with the runs of each
 configuration in parallel: 05b2544, whose model_check ran its converter ramps
 one after the other; 4e624bd, which ran them side by side and measured the
-kickback memory along a sine's path; and 756d7c8, which measures the memory
-after a step again and is the commit that the README's results come from;
-44f8e98, whose model testbenches share their set-up code and give the same
-figures; and fa36a10, which adds the stack testbench and measures the memory
-of comparators 13 and 14 in model_sndr. The fa36a10 run took about half the
-CPU of the earlier ones for the same circuits (linearity 1180 s against 2106
-to 2714 s), so the machine ran faster that day; the earlier columns stay as
-they were measured.
+kickback memory along a sine's path; 756d7c8, which measures the memory
+after a step again; 44f8e98, whose model testbenches share their set-up code
+and give the same figures; and 8cf7329, the last commit and the one that the
+README's results come from, which adds the stack testbench and measures the
+memory of comparators 13 and 14 in model_sndr (a run of fa36a10, with the
+same testbenches, is in the second table). The last two runs took about half
+the CPU of the earlier ones for the same circuits (linearity 1131 s against
+2106 to 2714 s), so the machine ran faster that day; the earlier columns stay
+as they were measured.
 
 .. list-table::
    :header-rows: 1
@@ -27,77 +28,77 @@ they were measured.
      - CPU in all, 4e624bd (s)
      - CPU in all, 756d7c8 (s)
      - CPU in all, 44f8e98 (s)
-     - CPU in all, fa36a10 (s)
+     - CPU in all, 8cf7329 (s)
    * - linearity (nine samples)
      - 9
      - 2232
      - 2714
      - 2106
      - 2440
-     - 1180
+     - 1131
    * - model_check
      - 2
      - 1106
      - 1112
      - 1142
      - 1201
-     - 626
+     - 627
    * - model_sndr
      - 3
      - 1278
      - 1086
      - 1192
      - 1130
-     - 687
+     - 662
    * - conversion
      - 3
      - 974
      - 996
      - 1461
      - 1012
-     - 565
+     - 526
    * - offset (thresholds 0 to 7, 30 samples each)
      - 240
      - 627
      - 630
      - 598
      - 575
-     - 375
+     - 387
    * - trim
      - 6
      - 314
      - 278
      - 242
      - 249
-     - 165
+     - 178
    * - kickback
      - 3
      - 289
      - 239
      - 201
      - 218
-     - 115
+     - 111
    * - decision
      - 1
      - 156
      - 139
      - 97
      - 144
-     - 60
+     - 75
    * - encoder_flow
      - 1
      - 151
      - 134
      - 189
      - 134
-     - 94
+     - 88
    * - power
      - 1
      - 124
      - 142
      - 160
      - 156
-     - 93
+     - 86
    * - encoder_bench, encoder_reset, startup, bias_loop, noise
      - 11
      - 10
@@ -111,21 +112,21 @@ they were measured.
      - 461
      - 507
      - 434
-     - 235
+     - 177
    * - stack
-     - 3
+     - 108
      -
      -
      -
      -
      - 136
    * - all
-     - 289 (fa36a10)
+     - 289 (8cf7329)
      - 7704 (128.4 CPU-minutes)
      - 7948 (132.5 CPU-minutes)
      - 7915 (131.9 CPU-minutes)
      - 7706 (128.4 CPU-minutes)
-     - 4339 (72.3 CPU-minutes)
+     - 4165 (69.4 CPU-minutes)
 
 The budget is 200 CPU-minutes, so that a 2-core machine finishes inside CI's
 120 minutes, and 30 minutes for the whole `.ci/run` on 8 cores. The runs
@@ -169,6 +170,11 @@ took:
      - 626 s (10.4 minutes)
      - 521 s, 80 s
      - 72.3 CPU-minutes
+   * - 8cf7329
+     - this one
+     - 586 s (9.8 minutes)
+     - 509 s, 56 s
+     - 69.4 CPU-minutes
 
 The 05b2544 run shared the machine with two to four single-thread ngspice
 runs of this work for about ten of its minutes, and the 756d7c8 run with the

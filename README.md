@@ -71,9 +71,7 @@ transition lies outside, and then the other two are stopped.
 
 Every row of the specification and the project's own rows, from the
 `signoff run signoff/kumlet.toml` that `.ci/run` made on a clean clone of
-commit 756d7c8; its verdict is SIGNOFF OPEN. The sndr, memory_shift and
-stack_saturation rows come from the run of fa36a10, whose model_sndr measures
-comparators 13 and 14 too (every other figure of that run was the same). Corners are tt (27 C, 1.8 V),
+commit 8cf7329; its verdict is SIGNOFF OPEN. Corners are tt (27 C, 1.8 V),
 ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff,
 105 C, 1.98 V, low). "Schematic" means the schematic of every block with
 comparator 15 from the extraction of its drawn layout (capacitance only);
