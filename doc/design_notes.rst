@@ -269,6 +269,16 @@ Trim span and step over process (open)
    a fixed capacitor of the trim units' own kind at 3.75 um (0.23 to 0.24 LSB,
    span 3.35 to 3.52 LSB), and the present sizing (0.209 LSB).
 
+   The trim testbench now prints the bow (largest step over the mean) and the
+   mean step apart. At threshold 7 in the CI run of 8cf7329 the bow is 1.018,
+   1.040 and 1.054 at ss_cold, tt and ff_hot and the mean step 0.1875, 0.1946
+   and 0.1982 LSB, so the spread from ss to ff is 1.057. The largest step is
+   the MSB transition (code 7 to 8, 0.2089 LSB at ff_hot, with 0.1863 LSB
+   after it), and the bit-2 transition is next: the binary weights of the
+   bank are a few percent heavy at ff, not a bow from one end of the range to
+   the other, so unequal units on the two nodes, which cancel such a bow,
+   were not tried on this stack (on the saturated stack they left 0.202 LSB).
+
 Inner comparators repeated their last decision at 105 C
    The bias holds the overdrive with about two thirds of the 27 C current at
    105 C. With 48 um tails (32 uA) an inner comparator did not decide within
