@@ -1,13 +1,4 @@
 // Real-number model of the converter's comparators, ahead of the project's encoder.
-//
-// Its parameters are kumlet_model_parameters.svh, which kumlet/model.py checks and writes
-// into the folder that the model is compiled with on its include path. It declares, in volts:
-//   FULL_SCALE          end of the input range
-//   WINDOW              metastable overdrive
-//   SEED                first state of the metastable draws
-//   threshold[k]        threshold of comparator k after trim
-//   memory_low[k]       its shift after a cycle at -FULL_SCALE
-//   memory_high[k]      its shift after a cycle at +FULL_SCALE
 module kumlet_model (
     input  logic        clk,     // sampling edge at the rise
     input  logic        rst_n,   // encoder reset
@@ -16,6 +7,10 @@ module kumlet_model (
     output logic [3:0]  dout
 );
 
+  // PARAMETERS
+  // kumlet/model.py checks the block runs' figures and writes them here, in volts: FULL_SCALE,
+  // WINDOW (metastable overdrive), SEED, and per comparator threshold[k] after trim and
+  // memory_low[k], memory_high[k], its shift after a cycle at either end of the range.
   `include "kumlet_model_parameters.svh"
 
   bit [31:0] draw_state;    // metastable decisions
