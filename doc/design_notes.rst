@@ -585,7 +585,10 @@ The sine's path between samples moves the thresholds (open)
    comparator 15 extracted, kickback_shift fell to 0.0125 to 0.0375 LSB with
    the common source moving by under 2 mV, and on the schematic the memory of
    comparators 12 to 15 fell to 0.04 LSB at tt and ss_cold (0.11 LSB at
-   ff_hot) and the model's SNDR rose to 25.2, 25.5 and 24.2 dB. Four faults
+   ff_hot) and the model's SNDR rose to 25.2, 25.5 and 24.2 dB. With the
+   drawn comparator_edge in position 15 a whole sign-off run then gave a
+   memory of 0.41 LSB at ff_hot (cause not found) and moved vcas by 6.7 mV
+   during a search, against the 5 mV of search_settled_vcas. Four faults
    were found on the way:
 
    - The integrating nodes gained about 50 fF of cascode, clamp and latch
