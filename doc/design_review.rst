@@ -246,8 +246,8 @@ Review of the corners and model landings
 
 The first group (M) was found by reading the landed design and rerunning it
 with a probe deck of the far-input memory. The second group (RM) was found by
-hand in the revised plan's comparator stack. Every rule of both groups is now
-measured by a testbench. The fixes for M1, M2, RM1 to RM4 were tried on the
+hand in the revised plan's comparator stack. Each finding names the testbench
+or run that covers it. The fixes for M1, M2, RM1 to RM4 were tried on the
 schematic outside CI and are not in the landed comparator, because the trim
 span and the monotonic decision broke (design notes, far inputs starve the
 cascode), so those rows are open.

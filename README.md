@@ -147,8 +147,9 @@ times in doc/cpu_times.rst.
   wide-side cascode that removed the memory, and a higher vcas, raised the
   kick of the far comparators on the shared inputs past the kickback_shift
   row. A saturated stack (lvt cascodes for the whole tail, a clamp line above
-  vcas, a pfet-triggered latch) met the stack and memory rules and the sndr
-  row on the schematic, but was not taken: drawn, its 2 mV decision took
+  vcas, a pfet-triggered latch) met the stack rule and the sndr row on the
+  schematic, with a memory of 0.04 LSB at tt and ss_cold and 0.11 LSB at
+  ff_hot, but was not taken: drawn, its 2 mV decision took
   2.1 ns at ss_cold and its trim span fell to 2.37 LSB
   (doc/design_notes.rst). The model's memory term follows the previous sample
   alone; the sine's path between samples also moves the inner thresholds,
