@@ -13,9 +13,9 @@ kickback memory along a sine's path; 756d7c8, which measures the memory
 after a step again; 44f8e98, whose model testbenches share their set-up code
 and give the same figures; and 8cf7329, the last commit and the one that the
 README's results come from, which adds the stack testbench and measures the
-memory of comparators 13 and 14 in model_sndr (runs of fa36a10 and of 9b519f4,
-with the same testbenches, are in the second table; 9b519f4 changes
-documents, open-item text and a comment only). The last two runs took about half
+memory of comparators 13 and 14 in model_sndr (runs of fa36a10, 9b519f4 and
+1813ea2, with the same testbenches, are in the second table; the last two
+change documents, open-item text and a comment only). The last two runs took about half
 the CPU of the earlier ones for the same circuits (linearity 1131 s against
 2106 to 2714 s), so the machine ran faster that day; the earlier columns stay
 as they were measured.
@@ -181,6 +181,11 @@ took:
      - 544 s (9.1 minutes)
      - 457 s, 68 s
      - 61.3 CPU-minutes
+   * - 1813ea2
+     - this one
+     - 484 s (8.1 minutes)
+     - 412 s, 53 s
+     - 55.4 CPU-minutes
 
 The 05b2544 run shared the machine with two to four single-thread ngspice
 runs of this work for about ten of its minutes, and the 756d7c8 run with the
