@@ -4,8 +4,8 @@
 * Drains and sources of the load devices sit on a supply of their own, so that vdda
 * carries the clock_gen and the gate charge of its loads only.
 .subckt comparator_clock_load pre_n vload vss
-Xpre1 vload pre_n vload vload sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 ad=0.145 as=0.218 pd=1.29 ps=1.72 ; integrating-node precharge, four fingers as drawn
-Xpre2 vload pre_n vload vload sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 ad=0.145 as=0.218 pd=1.29 ps=1.72
+Xpre1 vload pre_n vload vload sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.145 as=0.218 pd=1.29 ps=1.72 ; integrating-node precharge, four fingers as drawn
+Xpre2 vload pre_n vload vload sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.145 as=0.218 pd=1.29 ps=1.72
 Xpre3 vload pre_n vload vload sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xpre4 vload pre_n vload vload sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Cw_pre_n pre_n vss 5f ; estimated wiring

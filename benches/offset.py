@@ -1,4 +1,4 @@
-"""Untrimmed offset: the threshold at mid-code of the comparator whose built-in threshold is +N LSB, alone."""
+"""Untrimmed offset: the threshold at mid-code of the comparator whose built-in threshold is N LSB, alone."""
 
 import sys
 
@@ -13,16 +13,17 @@ OFFSET_HALF_WIDTH = 0.8 * LSB      # over two sigma of the specified limit
 
 
 def offset_level(probe, number):
-    """Threshold at mid-code of the comparator whose built-in threshold is +number LSB."""
+    """Threshold at mid-code of the comparator whose built-in threshold is number LSB."""
     return bisect(probe, [MID_CODE] * 15, [number * LSB], OFFSET_HALF_WIDTH, RESOLUTION, WIDEN)[0]
 
 
 def offset():
     header, netlist, folder = signoff_environment()
-    number = threshold_index()
-    cell, parameters = sizings()[number]
+    # -7 is comparator 1, the edge sizing as the array instances it, on the schematic
+    number = threshold_index(lowest=-7)
+    cell, parameters, swapped = sizings()[number]
     _, vdd = corner_conditions()
-    deck = core_deck(header, netlist, PROJECT, single=(cell, parameters, False))
+    deck = core_deck(header, netlist, PROJECT, single=(cell, parameters, swapped))
     core = Core(deck, folder, "offset", vdd)
     try:
         level = offset_level(core.probe, number)

@@ -8,16 +8,16 @@ X1 vdda 0 vbias vcas bias
 * Static tails on vbias, drains at a typical common source, which ramps with the supply.
 * One of the 112 um tails is measured.
 Vcs cs 0 pwl(0 0 10u 0.2)
-XT1 cs vbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=336 ad=0.58 as=0.58 pd=4.29 ps=4.29 ; twelve of the thirteen 112 um tails
-XTE cs vbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=48 ad=0.58 as=0.58 pd=4.29 ps=4.29 ; the two 96 um tails of the outermost comparators
+XT1 cs vbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=336 mult=336 ad=0.58 as=0.58 pd=4.29 ps=4.29 ; twelve of the thirteen 112 um tails
+XTE cs vbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=48 mult=48 ad=0.58 as=0.58 pd=4.29 ps=4.29 ; the two 96 um tails of the outermost comparators
 Vmeas csm 0 pwl(0 0 10u 0.2)
-XTM csm vbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=28 ad=0.58 as=0.58 pd=4.29 ps=4.29 ; the thirteenth, measured
+XTM csm vbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=28 mult=28 ad=0.58 as=0.58 pd=4.29 ps=4.29 ; the thirteenth, measured
 
 * SIXTY GATES ON VCAS
 * Thirty cascodes with their channels formed, and thirty clamps held off by a high source.
 Vch ch 0 pwl(0 0 10u 0.8)
-XCAS ch vcas ch 0 sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.189 as=0.283 pd=1.59 ps=2.24 m=120 ; four 1.3 um fingers each
-XCLAMP vdda vcas vdda 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30
+XCAS ch vcas ch 0 sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.189 as=0.283 pd=1.59 ps=2.24 m=120 mult=120 ; four 1.3 um fingers each
+XCLAMP vdda vcas vdda 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 mult=30
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ def step_figures(levels):
 def trim():
     header, netlist, folder = signoff_environment()
     number = threshold_index()
-    cell, parameters = sizings()[number]
+    cell, parameters, _ = sizings()[number]
     nominal = header_at(header, folder, "nominal", NOMINAL_TEMP, NOMINAL_VDD)
     deck = core_deck(nominal, netlist, PROJECT, single=(cell, parameters, False), options=TIMING_OPTIONS)
     core = Core(deck, folder, "trim", NOMINAL_VDD, max_step=TRIM_STEP)

@@ -285,6 +285,23 @@ Inner comparators repeated their last decision at 105 C
    the window, and its SR latch kept the previous decision. The inner tails
    are 84 um, with the pairs scaled to keep their current density.
 
+Fingers that shared one mismatch draw
+   Every fingered device of comparator_core, trim_bank and bias was written
+   as one finger with m=N. The kit scales its mismatch as 1/sqrt(l w mult)
+   and mult stayed at 1, so the N fingers took one draw with one finger's
+   spread, sqrt(N) times too wide. A tail or bias current error moves every
+   built-in threshold in proportion, so the error grew with the threshold.
+   The offset testbench took +7 LSB from the extraction of comparator_edge,
+   which has a draw per finger, and never measured that sizing on the
+   schematic. Comparator 1, the same sizing as the array instances it on the
+   schematic, gave a sigma of 0.294, 0.235 and 0.298 LSB at tt, ss_cold and
+   ff_hot over the sign-off seeds 1 to 30, and 0.319 LSB over seeds 1 to 90
+   at tt (offset testbench at 7926add). Those seeds stay under the 0.35 LSB
+   limit, while other draws of 30 reached 0.375 LSB at tt. Every fingered
+   device now carries mult equal to m, and a unit test checks each cell and
+   deck for it. Comparator 1 then gives 0.148, 0.111 and 0.162 LSB, and its
+   own row threshold_sigma_comparator1 holds it at the three corners.
+
 Bias
 ----
 

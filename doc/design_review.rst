@@ -313,6 +313,13 @@ cascode), so those rows are open.
      - Open with M1.
      - `make crossings` holds the crossing; its decision testbench stops
        there (open).
+   * - M7
+     - Fingers written as m=N share one mismatch draw (mult left at 1), so
+       comparator 1 read 0.29 to 0.38 LSB.
+     - high (threshold_sigma)
+     - mult equal to m on every fingered device.
+     - `offset` at threshold -7 (row threshold_sigma_comparator1) at three
+       corners, and a unit test.
    * - RM1
      - At ss_cold a latch triggered one lvt threshold below vdda leaves 65 mV
        or less above a clamp that keeps the cascodes saturated.

@@ -48,15 +48,16 @@ def cpu_seconds():
 
 
 def sizings(path=PROJECT / "netlists" / "flash.spice"):
-    """Subcircuit and parameters of comparator 8 + N for N = 0 to 7, from the array netlist."""
+    """Subcircuit, parameters and input swap of comparator 8 + N for N = -7 to 7, from the array netlist."""
     found = {}
-    pattern = re.compile(r"^X(\d+)\s+vinp\s+vinn\s+(?:\S+\s+){11}(comparator\S*)\s*(.*)$")
+    pattern = re.compile(r"^X(\d+)\s+(vinp\s+vinn|vinn\s+vinp)\s+(?:\S+\s+){11}(comparator\S*)\s*(.*)$")
     for line in path.read_text().splitlines():
         match = pattern.match(line.strip())
-        if match and 8 <= int(match.group(1)) <= 15:
-            found[int(match.group(1)) - 8] = (match.group(2), match.group(3).strip())
-    if sorted(found) != list(range(8)):
-        raise SpiceError(f"{path}: comparators 8 to 15 not all found")
+        if match and 1 <= int(match.group(1)) <= 15:
+            swapped = match.group(2).startswith("vinn")
+            found[int(match.group(1)) - 8] = (match.group(3), match.group(4).strip(), swapped)
+    if sorted(found) != list(range(-7, 8)):
+        raise SpiceError(f"{path}: comparators 1 to 15 not all found")
     return found
 
 
@@ -80,14 +81,15 @@ def corner_conditions():
         raise SpiceError("SIGNOFF_TEMP and SIGNOFF_VDD must be set") from None
 
 
-def threshold_index():
+def threshold_index(lowest=0):
+    """N of the comparator 8 + N under test, lowest to 7."""
     try:
         number = float(os.environ["SIGNOFF_THRESHOLD"])
     except (KeyError, ValueError):
-        raise SpiceError("SIGNOFF_THRESHOLD must be set to 0 to 7") from None
+        raise SpiceError(f"SIGNOFF_THRESHOLD must be set to {lowest} to 7") from None
     value = int(number)
-    if value != number or not 0 <= value <= 7:
-        raise SpiceError(f"threshold {value} out of range")
+    if value != number or not lowest <= value <= 7:
+        raise SpiceError(f"threshold {number:g} out of range {lowest} to 7")
     return value
 
 

@@ -12,7 +12,7 @@ from kumlet.array import Core, Deck, Undecided, WarmUp, core_deck, core_node, ed
 from kumlet.linearity import LSB
 from kumlet.search import SearchError
 from kumlet.spice import ERROR, SpiceError
-from kumlet.testbench import RESOLUTION, far_from, header_at, select, sizings
+from kumlet.testbench import RESOLUTION, far_from, header_at, select, sizings, threshold_index
 
 HEADER = """* tt
 .option seed=3
@@ -35,12 +35,19 @@ C0 xcore_source vssa 2.1f
 """
 
 
-def test_sizings_cover_the_upper_half():
+def test_sizings_cover_every_comparator():
     found = sizings()
-    assert sorted(found) == list(range(8))
+    assert sorted(found) == list(range(-7, 8))
     assert found[7][0] == "comparator_edge"
-    assert all(cell == "comparator" for cell, _ in (found[n] for n in range(7)))
+    assert all(cell == "comparator" for cell, _, _ in (found[n] for n in range(-7, 7)))
     assert "w_inp=" in found[0][1] and "w_inn=" in found[0][1]
+    assert [found[n][2] for n in (-7, -1, 0, 7)] == [True, True, False, False]
+
+
+def test_comparator_one_is_the_edge_sizing_swapped():
+    found = sizings()
+    assert "w_inp=3.300 w_inn=66.000 nf_p=2 nf_n=40 w_tail=96" in found[-7][1]
+    assert found[-7][2] and not found[7][2]
 
 
 def test_sizings_fail_on_a_short_netlist(tmp_path):
@@ -48,6 +55,20 @@ def test_sizings_fail_on_a_short_netlist(tmp_path):
     path.write_text("X8 vinp vinn pre_n vbias vcas a b c d t8 t8_b vdda vssa comparator\n")
     with pytest.raises(SpiceError):
         sizings(path)
+
+
+def test_threshold_index_ranges(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_THRESHOLD", "-7")
+    assert threshold_index(lowest=-7) == -7
+    with pytest.raises(SpiceError):
+        threshold_index()
+    for garbled in ("8", "2.5", "seven"):
+        monkeypatch.setenv("SIGNOFF_THRESHOLD", garbled)
+        with pytest.raises(SpiceError):
+            threshold_index(lowest=-7)
+    monkeypatch.delenv("SIGNOFF_THRESHOLD")
+    with pytest.raises(SpiceError):
+        threshold_index()
 
 
 def test_header_moves_to_nominal_conditions(tmp_path):
@@ -362,6 +383,12 @@ def test_offset_plan_finds_a_threshold_to_the_resolution(error_lsb):
     assert found == pytest.approx((3 + error_lsb) * LSB, abs=RESOLUTION / 2)
     # the old plan took 12 decisions
     assert comparator.decisions == 6
+
+
+@pytest.mark.parametrize("error_lsb", [0.38, -0.21])
+def test_offset_plan_centres_a_negative_threshold(error_lsb):
+    found = offset_level(Single((-7 + error_lsb) * LSB), -7)
+    assert found == pytest.approx((-7 + error_lsb) * LSB, abs=RESOLUTION / 2)
 
 
 @pytest.mark.parametrize("error_lsb", [1.9, -4.4])
