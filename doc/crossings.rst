@@ -83,7 +83,9 @@ What failed
   decision that comes out the wrong way, and none did; at ss_hot_1v62 the
   output crossed 2.39 ns after the clk edge, about when precharge starts
   there (pre_n falls 0.36 ns after clk falls, in the clock_phases table), so
-  the SR latch was set at the very end of the window. The tails and pairs grew by 4/3 for this, which cut
+  the SR latch was set at the very end of the window. At ss_hot_1v62 a 2 mV
+  decision can come after reg_clk or not at all, and the code then takes the
+  comparator's previous decision. The tails and pairs grew by 4/3 for this, which cut
   ff_hot from 2.24 ns to 1.95 ns; a further cut needs current beyond the
   4 mW analog power or a bias whose overdrive rises with temperature, which
   the thresholds would follow. Listed in signoff/pending.

@@ -68,10 +68,11 @@ middle of the range.
 clock_gen makes the precharge phase pre_n from clk, and reg_clk at the start
 of precharge, when every decision is held in its SR latch. The encoder
 registers the fifteen thermometer bits on reg_clk, replaces each bit by the
-majority of itself and its neighbours, counts the ones and registers the
-count as the binary code. A comparator that has not decided when precharge
-starts repeats its last decision, and an isolated bubble is removed by the
-majority vote.
+majority of itself and its neighbours, and registers the position of the top
+of the corrected code as the binary code. A single bubble is removed by the
+vote. Two or more adjacent bubbles can give a code far from the input (code 0
+with t14 and t15 set reads 15). A comparator that has not decided when
+precharge starts repeats its last decision.
 
 Comparator 15 (comparator_edge) is drawn with a gdstk script, with a
 common-centroid input pair, and its own sign-off configuration checks it

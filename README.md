@@ -156,9 +156,10 @@ times in doc/cpu_times.rst.
   which the model does not hold.
 - The hot corners are the slowest. The bias holds the overdrive, so the tail
   current at 105 C is about half of that at -40 C. A 2 mV decision takes
-  1.95 ns at ff_hot and up to 2.39 ns at the crossed corners with 105 C,
-  against 1.6 ns that the specification sets at ss_cold. A comparator that
-  has not decided when precharge starts repeats its last decision.
+  1.95 ns at ff_hot and up to 2.385 ns at the crossed corners with 105 C
+  (decision testbench), against the 1.6 ns that the specification sets at
+  ss_cold. At ss, 1.62 V, 105 C a 2 mV decision can come after reg_clk or
+  not at all, and the code then takes the comparator's previous decision.
 - trim_step: at threshold 7 the steps bow at the ends and the mean step
   spreads by 5.7% from ss to ff. At the skewed processes the span falls to
   2.59 LSB (sf) and the step rises to 0.213 LSB (fs).
